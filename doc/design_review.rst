@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+read only the specification and the plan. Each finding below was worked as a
+concrete failing case. The table gives the fix taken and the test or run that
+covers it. Findings S1 and S2 came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M1 fed 1:110 from 50 uA needs a replica of about 1.8 um by 0.13 um.
+       With the kit's threshold mismatch the M1 current has a sigma of 6.5 to
+       10 %, so 20 samples rarely all stay within 10 %.
+     - serious
+     - A long-channel 1:10 pre-mirror raises the reference to about 0.5 mA,
+       which drives an M1 replica of at least 2.5 um^2 built from repeated
+       instances of M1's finger. The step up is a PMOS mirror on vdd1 that
+       sources the replica directly, since an NMOS pre-mirror would need a
+       second 0.5 mA branch to turn its current round. The bias draws
+       0.78 mA at tt against 0.6 mA allocated, within the 12 mW limit.
+     - ``mirror`` row, 20 fixed-seed samples
+   * - R2
+     - The Q = 10 inductors cost 2.5 to 3.2 dB of noise figure at 6.5 GHz in
+       a textbook 0.5 dB ladder, so ss_hot reaches 5.7 to 6.3 dB.
+     - serious
+     - The input network is fitted numerically with the bond wire, the pad
+       and every series resistance inside it. The noise and gain budgets
+       carry the passive loss.
+     - ``noise`` and ``gain`` rows at ss_hot
+   * - R3
+     - Equation 38 of the chapter (A g3 >= b/g2) needs A >= 0.5 at 0.2 dB
+       ripple, while textbook noise parameters give about 0.3, so Cs2 alone
+       would have to be negative.
+     - serious
+     - Cs2 stays the series element at its fitted value, and a gate-source
+       MIM capacitor Cex makes up the ladder's capacitance with M1 at its
+       noise-optimal width where the condition fails.
+     - ``make size`` prints both sides; the branch taken is stated in the
+       README
+   * - R4
+     - rdy fixed at the twelfth edge rises before the amplifier has settled
+       when tpre is 4 cycles.
+     - serious
+     - rdy rises seven cycles after pre falls (72 to 96 ns for 1 to 4
+       cycles).
+     - ``wake`` rows at tpre 1 and 4; the RTL bench checks the table
+   * - R5
+     - A stacked cascode mirror puts the iref pin at two gate-source
+       voltages, above the 1.08 V supply at ss_cold.
+     - serious
+     - Wide-swing cascode mirror, with the cascode gates biased from their
+       own branch.
+     - ``ac`` bench prints the iref pin headroom; ``gain`` row at ss_cold
+   * - R6
+     - The ladder alone varies by 34 to 47 ps of group delay at 0.5 dB
+       ripple with the bond wire, against 25 ps budgeted.
+     - minor
+     - Ripple of 0.2 dB or less, the numerical fit, and a ladder allocation
+       of 35 ps.
+     - ``gd`` row
+   * - R7
+     - S11 with the bond wire outside the sizing equations is -7.5 dB at
+       ff_hot.
+     - minor
+     - The fit includes the bond wire.
+     - ``s11`` row
+   * - R8
+     - The kit clock gate switches internally while gated, about 1.7 uA at
+       124.8 MHz and 1.32 V, over the sequencer's power-down share.
+     - minor
+     - 3 uA budgeted for the sequencer, nothing ahead of the clock gate, clk
+       driven from a bench buffer on its own supply.
+     - ``powerdown`` row
+   * - R9
+     - About 100 to 115 CPU minutes of benches with the faults is far over
+       the CI aim if run one at a time.
+     - minor
+     - Each transient keeps its 8 GHz tone to the measurement windows and
+       the clock stops after rdy. signoff runs benches side by side.
+     - the CI log's run times
+   * - S1
+     - In .noise the 50 ohm source sits at the corner's temperature, so the
+       ratio of total to source noise reads 5.5 dB at ss_hot where the
+       figure referred to 290 K is 6.2 dB.
+     - serious
+     - The noise figure extractor refers the source's noise to 290 K:
+       F = 1 + (total - source) / (source at 290 K), with the circuit left at
+       the corner's temperature.
+     - extractor test at 85 C with a known answer; ``nf`` row
+   * - S2
+     - The two-bit tpre port had no defined code, and a bench that drives
+       the low two bits of 4 tests 1 cycle twice.
+     - serious
+     - Code 00, 01, 10, 11 gives 1, 2, 3, 4 cycles. The wake bench converts
+       the row's cycle count to the code and prints when pre falls.
+     - RTL bench over all four codes; ``wake`` prints ``pre_fall_ns``

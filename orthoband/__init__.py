@@ -1,0 +1,1 @@
+"""orthoband-lna measurement extractors."""

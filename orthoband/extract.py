@@ -1,0 +1,346 @@
+"""RF and wake-up figure extractors."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+NOISE_REFERENCE_K = 290.0
+ZERO_CELSIUS_K = 273.15
+
+# Third-order products below this share of their tone are numerical noise
+PRODUCT_FLOOR = 1e-7
+
+# Band edges may sit a rounding step outside the swept points
+EDGE_TOLERANCE = 1e-9
+
+
+def _vector(name, values, kind=float):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=kind)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return array
+
+
+def _scalar(name, value, positive=False):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    if positive and number <= 0.0:
+        raise ValueError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _increasing(name, values):
+    if values.size < 2:
+        raise ValueError(f"{name} needs at least two points")
+    if not np.all(np.diff(values) > 0.0):
+        raise ValueError(f"{name} is not strictly increasing")
+
+
+def _same_length(reference_name, reference, name, values):
+    if values.shape[0] != reference.shape[0]:
+        raise ValueError(f"{name} has {values.shape[0]} points but {reference_name} has {reference.shape[0]}")
+
+
+def _band_mask(freq, band):
+    if band is None:
+        raise ValueError("band is missing")
+    try:
+        low, high = (float(edge) for edge in band)
+    except (TypeError, ValueError):
+        raise ValueError(f"band {band!r} is not a pair of frequencies") from None
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise ValueError(f"band {band!r} is not an increasing pair of finite frequencies")
+    slack = EDGE_TOLERANCE * high
+    if low < freq[0] - slack or high > freq[-1] + slack:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the data, {freq[0]:g} to {freq[-1]:g} Hz")
+    mask = (freq >= low - slack) & (freq <= high + slack)
+    if not np.any(mask):
+        raise ValueError(f"no frequency point inside the band {low:g} to {high:g} Hz")
+    return mask
+
+
+def _frequency_data(freq, values, values_name, kind):
+    freq = _vector("freq", freq)
+    _increasing("freq", freq)
+    if freq[0] < 0.0:
+        raise ValueError("freq holds a negative frequency")
+    values = _vector(values_name, values, kind)
+    _same_length("freq", freq, values_name, values)
+    return freq, values
+
+
+def _worst(freq, figure, mask, pick):
+    inside = np.flatnonzero(mask)
+    index = inside[pick(figure[inside])]
+    return float(figure[index]), float(freq[index])
+
+
+def gain_min_db(freq, h, band):
+    """Least gain 20*log10|h| over the band, and its frequency."""
+    freq, h = _frequency_data(freq, h, "h", complex)
+    mask = _band_mask(freq, band)
+    magnitude = np.abs(h)
+    if np.any(magnitude[mask] == 0.0):
+        raise ValueError("h is zero inside the band")
+    return _worst(freq, 20.0 * np.log10(np.where(magnitude > 0.0, magnitude, 1.0)), mask, np.argmin)
+
+
+def s11_db(freq, s11, band):
+    """Worst (highest) S11 in dB over the band, and its frequency."""
+    freq, s11 = _frequency_data(freq, s11, "s11", complex)
+    mask = _band_mask(freq, band)
+    # Floor a perfect match at -300 dB
+    magnitude = np.maximum(np.abs(s11), 1e-15)
+    return _worst(freq, 20.0 * np.log10(magnitude), mask, np.argmax)
+
+
+def s11_from_port(v_port, emf, z_source=50.0):
+    """S11 from the port voltage behind a source of impedance z_source.
+
+    With the source impedance as the reference, S11 = 2*V/E - 1.
+    """
+    _scalar("z_source", z_source, positive=True)
+    v_port = _vector("v_port", np.atleast_1d(v_port) if v_port is not None else None, complex)
+    emf = _vector("emf", np.atleast_1d(emf) if emf is not None else None, complex)
+    if emf.size == 1 and v_port.size > 1:
+        emf = np.full(v_port.shape, emf[0])
+    _same_length("v_port", v_port, "emf", emf)
+    if np.any(emf == 0.0):
+        raise ValueError("emf is zero at some point")
+    return 2.0 * v_port / emf - 1.0
+
+
+def mu_values(s_matrix):
+    """Edwards-Sinsky mu of each 2x2 S-matrix."""
+    if s_matrix is None:
+        raise ValueError("s_matrix is missing")
+    try:
+        s = np.asarray(s_matrix, dtype=complex)
+    except (TypeError, ValueError):
+        raise ValueError("s_matrix is not numeric") from None
+    if s.ndim != 3 or s.shape[1:] != (2, 2) or s.shape[0] == 0:
+        raise ValueError(f"s_matrix must have shape (points, 2, 2), got {s.shape}")
+    if not np.all(np.isfinite(s)):
+        raise ValueError("s_matrix holds a non-finite value")
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(denominator == 0.0):
+        raise ValueError("mu is undefined where S22 - delta*conj(S11) and S12*S21 are both zero")
+    return (1.0 - np.abs(s11) ** 2) / denominator
+
+
+def mu_min(freq, s_matrix, band):
+    """Least Edwards-Sinsky mu over the band, and its frequency."""
+    freq = _vector("freq", freq)
+    _increasing("freq", freq)
+    mu = mu_values(s_matrix)
+    _same_length("freq", freq, "s_matrix", mu)
+    mask = _band_mask(freq, band)
+    return _worst(freq, mu, mask, np.argmin)
+
+
+def noise_factor(inoise, r_source, temp_celsius):
+    """Noise factor from ngspice's input-referred noise density.
+
+    inoise is referred to the source EMF and includes the source resistor's
+    own noise at the simulation temperature, 4*k*T*R. The noise factor is
+    defined for a source at 290 K, so that term is swapped for 4*k*290*R.
+    """
+    inoise = _vector("inoise", inoise)
+    if np.any(inoise < 0.0):
+        raise ValueError("inoise holds a negative density")
+    r_source = _scalar("r_source", r_source, positive=True)
+    temp_celsius = _scalar("temp_celsius", temp_celsius)
+    temp_kelvin = temp_celsius + ZERO_CELSIUS_K
+    if temp_kelvin <= 0.0:
+        raise ValueError(f"temperature {temp_celsius} C is below absolute zero")
+    source = 4.0 * BOLTZMANN * temp_kelvin * r_source
+    reference = 4.0 * BOLTZMANN * NOISE_REFERENCE_K * r_source
+    return 1.0 + (inoise**2 - source) / reference
+
+
+def noise_figure_db(freq, inoise, r_source, temp_celsius, band):
+    """Worst (highest) noise figure in dB over the band, and its frequency."""
+    freq, inoise = _frequency_data(freq, inoise, "inoise", float)
+    factor = noise_factor(inoise, r_source, temp_celsius)
+    mask = _band_mask(freq, band)
+    if np.any(factor[mask] <= 0.0):
+        raise ValueError("noise below the source's own, which no passive source gives")
+    return _worst(freq, 10.0 * np.log10(np.where(factor > 0.0, factor, 1.0)), mask, np.argmax)
+
+
+def group_delay(freq, h):
+    """Group delay -d(unwrapped phase)/d(omega) in seconds."""
+    freq, h = _frequency_data(freq, h, "h", complex)
+    if np.any(h == 0.0):
+        raise ValueError("h is zero at some point, so its phase is undefined")
+    phase = np.unwrap(np.angle(h))
+    return -np.gradient(phase, 2.0 * np.pi * freq, edge_order=2 if freq.size > 2 else 1)
+
+
+def group_delay_variation_ps(freq, h, band):
+    """Group delay maximum minus minimum over the band, in ps."""
+    tau = group_delay(freq, h)
+    mask = _band_mask(np.asarray(freq, dtype=float), band)
+    if np.count_nonzero(mask) < 2:
+        raise ValueError("the band holds fewer than two frequency points")
+    inside = tau[mask]
+    return float((inside.max() - inside.min()) * 1e12)
+
+
+def _time_data(time, values, name):
+    time = _vector("time", time)
+    _increasing("time", time)
+    values = _vector(name, values)
+    _same_length("time", time, name, values)
+    return time, values
+
+
+def _window_average(time, values, start, stop):
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def tone_amplitude(time, values, f_tone, start, stop, points_per_cycle=128):
+    """Amplitude at f_tone by a single-bin DFT over whole tone cycles ending at stop."""
+    cycles = math.floor((stop - start) * f_tone + 1e-9)
+    if cycles < 1:
+        raise ValueError("the window holds less than one tone cycle")
+    first = stop - cycles / f_tone
+    count = cycles * points_per_cycle
+    grid = first + np.arange(count) * (1.0 / (f_tone * points_per_cycle))
+    samples = np.interp(grid, time, values)
+    phasor = np.sum(samples * np.exp(-2j * np.pi * f_tone * grid))
+    return float(2.0 * np.abs(phasor) / count)
+
+
+def wake_errors(time, supply_current, vout, t_check, t_final, f_tone, window):
+    """Supply current error (%) and tone gain error (dB) at t_check against t_final.
+
+    Both are magnitudes. The current is averaged, and the tone measured, over
+    the window that ends at each time.
+    """
+    time, supply_current = _time_data(time, supply_current, "supply_current")
+    vout = _vector("vout", vout)
+    _same_length("time", time, "vout", vout)
+    t_check = _scalar("t_check", t_check)
+    t_final = _scalar("t_final", t_final)
+    f_tone = _scalar("f_tone", f_tone, positive=True)
+    window = _scalar("window", window, positive=True)
+    if t_final <= t_check:
+        raise ValueError("t_final must come after t_check")
+    if t_check - window < time[0] or t_final > time[-1]:
+        raise ValueError(
+            f"windows {t_check - window:g} to {t_final:g} s lie outside the data, {time[0]:g} to {time[-1]:g} s"
+        )
+
+    current_check = _window_average(time, supply_current, t_check - window, t_check)
+    current_final = _window_average(time, supply_current, t_final - window, t_final)
+    if current_final == 0.0:
+        raise ValueError("final supply current is zero")
+    current_error = abs(current_check - current_final) / abs(current_final) * 100.0
+
+    tone_check = tone_amplitude(time, vout, f_tone, t_check - window, t_check)
+    tone_final = tone_amplitude(time, vout, f_tone, t_final - window, t_final)
+    for stop, tone in ((t_check, tone_check), (t_final, tone_final)):
+        inside = vout[(time >= stop - window) & (time <= stop)]
+        # Round-off leaves about 1e-16 of the offset in the tone bin
+        if tone <= 1e-9 * max(np.max(np.abs(inside), initial=0.0), 1e-30):
+            raise ValueError(f"no tone found in the window ending at {stop:g} s")
+    gain_error = abs(20.0 * math.log10(tone_check / tone_final))
+    return current_error, gain_error
+
+
+def _window(time, window, name):
+    if window is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        start, stop = (float(edge) for edge in window)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} {window!r} is not a pair of times") from None
+    if not (math.isfinite(start) and math.isfinite(stop)) or start >= stop:
+        raise ValueError(f"{name} {window!r} is not an increasing pair of finite times")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"{name} {start:g} to {stop:g} s lies outside the data, {time[0]:g} to {time[-1]:g} s")
+    return start, stop
+
+
+def _window_energy(time, values, window, name):
+    start, stop = _window(time, window, name)
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples**2, grid))
+
+
+def window_mean(time, values, window):
+    """Time-weighted mean over a window, on a possibly uneven grid."""
+    time, values = _time_data(time, values, "values")
+    start, stop = _window(time, window, "window")
+    return _window_average(time, values, start, stop)
+
+
+def pulse_gain_db(time, v_out, v_in_half, window_out, window_in):
+    """Pulse energy gain 10*log10(integral v_out^2 / integral v_in_half^2) in dB."""
+    time, v_out = _time_data(time, v_out, "v_out")
+    v_in_half = _vector("v_in_half", v_in_half)
+    _same_length("time", time, "v_in_half", v_in_half)
+    energy_out = _window_energy(time, v_out, window_out, "window_out")
+    energy_in = _window_energy(time, v_in_half, window_in, "window_in")
+    energy_record = float(np.trapezoid(v_in_half**2, time))
+    if energy_in <= 1e-6 * energy_record or energy_record == 0.0:
+        raise ValueError("no input pulse inside window_in")
+    if energy_out <= 0.0:
+        raise ValueError("no output pulse inside window_out")
+    return 10.0 * math.log10(energy_out / energy_in)
+
+
+def iip3_dbm(time, v_out, emf, f_low, f_high, window, r_source=50.0):
+    """Input third-order intercept in dBm from a two-tone transient, and its side.
+
+    The tones are equal EMFs behind r_source, so each tone's available power is
+    A^2 / (8 r_source). Each third-order product (2 f_low - f_high below and
+    2 f_high - f_low above) gives IIP3 = P_in + (P_tone - P_product) / 2 against
+    the tone beside it; the lower of the two is returned.
+    """
+    time, v_out = _time_data(time, v_out, "v_out")
+    emf = _vector("emf", emf)
+    _same_length("time", time, "emf", emf)
+    f_low = _scalar("f_low", f_low, positive=True)
+    f_high = _scalar("f_high", f_high, positive=True)
+    if f_high <= f_low:
+        raise ValueError("f_high must lie above f_low")
+    r_source = _scalar("r_source", r_source, positive=True)
+    start, stop = _window(time, window, "window")
+
+    drive = 0.5 * (tone_amplitude(time, emf, f_low, start, stop) + tone_amplitude(time, emf, f_high, start, stop))
+    if drive <= 0.0:
+        raise ValueError("the source holds no tone")
+    p_in_dbm = 10.0 * math.log10(drive**2 / (8.0 * r_source) / 1e-3)
+
+    sides = {}
+    for side, tone, product in (("low", f_low, 2 * f_low - f_high), ("high", f_high, 2 * f_high - f_low)):
+        fundamental = tone_amplitude(time, v_out, tone, start, stop)
+        intermodulation = tone_amplitude(time, v_out, product, start, stop)
+        if fundamental <= 0.0 or intermodulation <= PRODUCT_FLOOR * fundamental:
+            raise ValueError(f"the output holds no tone or no product above the numerical floor on the {side} side")
+        sides[side] = p_in_dbm + 10.0 * math.log10(fundamental / intermodulation)
+    side = min(sides, key=sides.get)
+    return sides[side], side

@@ -1,0 +1,162 @@
+"""Wake-up extractor tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from orthoband.extract import tone_amplitude, wake_errors
+
+F_TONE = 8e9
+T_CHECK = 110e-9
+T_FINAL = 250e-9
+WINDOW = 2e-9
+
+
+def uneven_time(stop, mean_step, seed):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.8, int(1.2 * stop / mean_step)) * mean_step
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def settling(time, final, step, tau):
+    """final * (1 - step * exp(-t / tau))."""
+    return final * (1 - step * np.exp(-time / tau))
+
+
+def settling_mean(final, step, tau, start, stop):
+    integral = (stop - start) - step * tau * (math.exp(-start / tau) - math.exp(-stop / tau))
+    return final * integral / (stop - start)
+
+
+def settling_tone_amplitude(final, step, tau, f_tone, start, stop):
+    """Single-bin DFT of final*(1 - step*exp(-t/tau))*sin(2 pi f t) over whole cycles, in closed form."""
+    omega = 2 * math.pi * f_tone
+
+    def exponential_integral(rate):
+        return (np.exp(rate * stop) - np.exp(rate * start)) / rate
+
+    length = stop - start
+    decaying = exponential_integral(-1 / tau) - exponential_integral(-1 / tau - 2j * omega)
+    return abs(final * length - final * step * decaying) / length
+
+
+def wake_record(current_step, tone_step, seed=1):
+    time = uneven_time(260e-9, 2e-12, seed)
+    current = settling(time, 5.5e-3, current_step, 30e-9)
+    amplitude = settling(time, 0.1, tone_step, 40e-9)
+    vout = 0.52 + amplitude * np.sin(2 * np.pi * F_TONE * time)
+    return time, current, vout
+
+
+def expected_errors(current_step, tone_step):
+    current_check = settling_mean(5.5e-3, current_step, 30e-9, T_CHECK - WINDOW, T_CHECK)
+    current_final = settling_mean(5.5e-3, current_step, 30e-9, T_FINAL - WINDOW, T_FINAL)
+    tone_check = settling_tone_amplitude(0.1, tone_step, 40e-9, F_TONE, T_CHECK - WINDOW, T_CHECK)
+    tone_final = settling_tone_amplitude(0.1, tone_step, 40e-9, F_TONE, T_FINAL - WINDOW, T_FINAL)
+    return (
+        abs(current_check / current_final - 1) * 100,
+        abs(20 * math.log10(tone_check / tone_final)),
+    )
+
+
+@pytest.mark.parametrize(
+    "current_step, tone_step",
+    [
+        (1.0, 0.6),  # rising from zero
+        (-1.0, -0.6),  # overshoot falling back
+    ],
+)
+def test_exponential_settling(current_step, tone_step):
+    time, current, vout = wake_record(current_step, tone_step)
+
+    current_error, gain_error = wake_errors(time, current, vout, T_CHECK, T_FINAL, F_TONE, WINDOW)
+
+    expected_current, expected_gain = expected_errors(current_step, tone_step)
+    assert current_error == pytest.approx(expected_current, rel=1e-3)
+    assert gain_error == pytest.approx(expected_gain, rel=2e-3)
+    # Values at the window centre agree to within the averaging
+    centre = T_CHECK - WINDOW / 2
+    assert current_error == pytest.approx(100 * math.exp(-centre / 30e-9), abs=0.05)
+    assert gain_error == pytest.approx(abs(20 * math.log10(1 - tone_step * math.exp(-centre / 40e-9))), abs=0.02)
+
+
+def test_settled_record_has_no_error():
+    time = uneven_time(260e-9, 2e-12, 3)
+    current = np.full(time.shape, 5.5e-3)
+    vout = 0.5 + 0.1 * np.sin(2 * np.pi * F_TONE * time + 0.7)
+    current_error, gain_error = wake_errors(time, current, vout, T_CHECK, T_FINAL, F_TONE, WINDOW)
+    assert current_error == pytest.approx(0.0, abs=1e-9)
+    assert gain_error == pytest.approx(0.0, abs=2e-3)
+
+
+def test_tone_amplitude_ignores_offset_and_other_tone():
+    time = np.linspace(0, 20e-9, 20001)
+    values = 0.4 + 0.05 * np.sin(2 * np.pi * F_TONE * time) + 0.03 * np.sin(2 * np.pi * 4e9 * time)
+    assert tone_amplitude(time, values, F_TONE, 10e-9, 12e-9) == pytest.approx(0.05, rel=5e-4)
+
+
+def test_tone_only_inside_windows():
+    # A burst that covers the windows alone, as the wake bench drives it
+    time = uneven_time(260e-9, 5e-12, 5)
+    burst = ((time > 107e-9) & (time < 110.5e-9)) | (time > 247e-9)
+    vout = 0.5 + np.where(burst, 0.08, 0.0) * np.sin(2 * np.pi * F_TONE * time)
+    current = np.full(time.shape, 5e-3)
+    _, gain_error = wake_errors(time, current, vout, T_CHECK, T_FINAL, F_TONE, WINDOW)
+    assert gain_error == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "change, reason",
+    [
+        ("unsorted", "increasing"),
+        ("window_early", "outside the data"),
+        ("final_late", "outside the data"),
+        ("final_first", "after t_check"),
+        ("short_window", "less than one tone cycle"),
+        ("no_tone", "no tone"),
+        ("zero_current", "zero"),
+        ("short_vout", "points"),
+        ("nan", "non-finite"),
+        ("missing", "missing"),
+        ("empty", "empty"),
+    ],
+)
+def test_garbled_input_fails(change, reason):
+    time, current, vout = wake_record(1.0, 0.6)
+    arguments = dict(
+        time=time,
+        supply_current=current,
+        vout=vout,
+        t_check=T_CHECK,
+        t_final=T_FINAL,
+        f_tone=F_TONE,
+        window=WINDOW,
+    )
+    if change == "unsorted":
+        arguments["time"] = time.copy()
+        arguments["time"][[100, 101]] = arguments["time"][[101, 100]]
+    elif change == "window_early":
+        arguments["t_check"] = 1e-9
+    elif change == "final_late":
+        arguments["t_final"] = 300e-9
+    elif change == "final_first":
+        arguments["t_final"] = 100e-9
+    elif change == "short_window":
+        arguments["window"] = 0.1e-9
+    elif change == "no_tone":
+        arguments["vout"] = np.full(time.shape, 0.5)
+    elif change == "zero_current":
+        arguments["supply_current"] = np.zeros(time.shape)
+    elif change == "short_vout":
+        arguments["vout"] = vout[:-1]
+    elif change == "nan":
+        arguments["supply_current"] = current.copy()
+        arguments["supply_current"][50] = np.nan
+    elif change == "missing":
+        arguments["vout"] = None
+    elif change == "empty":
+        arguments["time"] = []
+    with pytest.raises(ValueError, match=reason):
+        wake_errors(**arguments)

@@ -1,0 +1,43 @@
+# Extractors and bench post scripts
+
+The RF and wake-up figures are measured by the functions in `orthoband/extract.py` from files that the bench decks write with ngspice's `wrdata`. Each bench runs `python -m orthoband.post BENCH` after its deck. The script reads the bench's file from `$SIGNOFF_DIR` (the current folder when unset) and prints one `name = number` line per figure. A missing file, a short or non-numeric line, a non-finite value or a band outside the data ends the script with status 1 and one line on standard error that says why.
+
+## Bench files
+
+Every deck writes one file with `set wr_singlescale`, so the scale is written once and a complex vector takes two columns, real then imaginary. The table `BENCHES` in `orthoband/post.py` gives the file name, its columns and what each deck must write. The measurement times of the transient benches are set there too.
+
+| Bench | File | Columns | Figures |
+|---|---|---|---|
+| `ac` | `ac.txt` | frequency, h (complex) | `gain_min_db`, `gd_var_ps` |
+| `sp` | `sp.txt` | frequency, S11, S21, S12, S22 (complex) | `s11_max_db`, `mu_min` |
+| `noise` | `noise.txt` | frequency, inoise | `nf_max_db` |
+| `wake` | `wake.txt` | time, idd, vout | `idd_error_pct`, `gain_error_db` |
+| `pulse` | `pulse.txt` | time, vout, vin_half | `gain_db` |
+| `duty` | `duty.txt` | time, vout, vin_half | `gain_db`, the lower of its two windows |
+| `twotone` | `twotone.txt` | time, vout, emf | `iip3_dbm` |
+
+The band is 6.5 to 9.5 GHz for gain, S11, noise figure and group delay. mu is taken over 0.1 to 20 GHz, as its row asks, so the `sp` sweep must cover that range. The noise figure needs `SIGNOFF_TEMP` and fails without it.
+
+## Measurements
+
+| Function | Returns |
+|---|---|
+| `read_wrdata(path, columns)` | named arrays, with `NAME.re` and `NAME.im` columns joined into one complex array |
+| `gain_min_db(freq, h, band)` | least 20·log10\|h\| and its frequency |
+| `s11_db(freq, s11, band)` | worst S11 in dB and its frequency |
+| `s11_from_port(v_port, emf, z_source)` | 2·V/E − 1, referred to the source impedance |
+| `mu_min(freq, s_matrix, band)` | least Edwards-Sinsky mu and its frequency |
+| `noise_figure_db(freq, inoise, r_source, temp_celsius, band)` | worst noise figure in dB and its frequency |
+| `group_delay(freq, h)` | −d(unwrapped phase)/dω in seconds |
+| `group_delay_variation_ps(freq, h, band)` | maximum minus minimum group delay in ps |
+| `wake_errors(time, supply_current, vout, t_check, t_final, f_tone, window)` | supply current error in % and tone gain error in dB, both as magnitudes |
+| `pulse_gain_db(time, v_out, v_in_half, window_out, window_in)` | 10·log10 of the output over the input pulse energy |
+| `iip3_dbm(time, v_out, emf, f_low, f_high, window)` | input intercept in dBm from the lower of the two third-order products, and its side |
+
+ngspice's `inoise_spectrum` includes the source resistor's noise at the simulation temperature. The noise factor is defined for a source at 290 K, so `noise_figure_db` replaces 4kTR by 4k·290·R. At 85 C this reads 0.37 dB above the plain ratio of inoise² to 4kTR for a 30 ohm series resistor behind 50 ohm.
+
+The wake-up errors average the supply current over the window that ends at each time. The tone amplitude is a single-bin DFT at 8 GHz over the whole tone cycles that fit in that window, taken on a uniform resampling of the record, so the output's bias level drops out. The pulse post script removes the output's bias level, the mean over a quiet window before each pulse, before it integrates.
+
+## Tests
+
+`make test` runs the tests in `tests/`. Each extractor is checked against closed forms (RC and series RLC networks, resistive attenuators, exponential settling and Gaussian pulses), with the worst value placed at either end of the band, and against missing and garbled input. `tests/test_ngspice_cases.py` runs the decks in `tests/cases/` through ngspice and checks the extractors on the files that ngspice itself writes, so ngspice must be on the path.

@@ -1,0 +1,66 @@
+# Wake-up sequencer
+
+`lna_seq` turns the amplifier on when `en` rises, holds the bias nodes in precharge for one to four clock cycles, and raises `rdy` seven cycles after precharge ends. It is written in `rtl/lna_seq.sv` and mapped by Yosys to sg13g2 standard cells. The cell netlist `cells/lna_seq.spice` is generated, so you edit the RTL and run `make logic` again.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | 124.8 MHz clock, loaded only by the clock gate |
+| `rst_n` | input | asynchronous reset, active low |
+| `en` | input | enable request, launched on a rising `clk` edge |
+| `tpre1`, `tpre0` | input | precharge length code |
+| `pwr_n` | output | low while the amplifier is on (header gates) |
+| `pre` | output | high during precharge |
+| `rdy` | output | high once the amplifier has settled |
+| `vddd`, `vss` | supply | sequencer supply and ground |
+
+After reset `pwr_n` is high and `pre` and `rdy` are low.
+
+## Timing
+
+The first `clk` edge that samples `en` high turns the amplifier on. Times below count from the edge that launches `en`, one cycle before that sampling edge.
+
+| tpre1 tpre0 | Precharge | pwr_n falls, pre rises | pre falls | rdy rises |
+|---|---|---|---|---|
+| 0 0 | 1 cycle | 8.0 ns | 16.0 ns | 72.1 ns |
+| 0 1 | 2 cycles | 8.0 ns | 24.0 ns | 80.1 ns |
+| 1 0 | 3 cycles | 8.0 ns | 32.1 ns | 88.1 ns |
+| 1 1 | 4 cycles | 8.0 ns | 40.1 ns | 96.2 ns |
+
+When `en` falls, the next edge raises `pwr_n` and clears `pre` and `rdy`, whatever state the sequence had reached. If `en` rises again one cycle later, the whole sequence starts over with a full precharge. A reset with `en` high starts the sequence on the first edge after `rst_n` is released. Release `rst_n` away from a rising `clk` edge, because the release is not synchronised.
+
+## Clock gate
+
+Every flip-flop is clocked through one kit clock gate, `sg13g2_lgcp_1`, instantiated by name in the RTL. Its enable is high only while `en` differs from the on state or the settling count is running, so the clock stops in power-down and during reception. The gate latches its enable while `clk` is low, so an `en` edge launched just after a rising edge always opens the next edge.
+
+The Liberty marks `sg13g2_lgcp_1` as dont_use. Yosys keeps the instance because it comes from the RTL. The flow must keep it too.
+
+`en` goes straight to the D input of the on flip-flop, which is clocked about 0.1 to 0.2 ns after `clk` through the gate. Launch `en` from a flip-flop on `clk`, so that its clock-to-output delay covers that hold time.
+
+## Build and check
+
+`make logic` reads the kit Liberty as black boxes, elaborates the RTL with `read_slang`, maps flip-flops with `dfflibmap` and logic with `abc`, and writes `build/logic/lna_seq.spice` through `logic/netlist_to_spice.py`. The converter takes each cell's pin order from the kit SPICE library, and it fails on a constant, an unconnected input or a net with two drivers.
+
+The Icarus bench `rtl/lna_seq_tb.sv` checks the timing table for all four codes, `en` falling during precharge and during settling, `en` rising again one cycle after it fell, a shortened code during precharge, the stopped clock, and unknown outputs during and after reset. It prints one line per check and ends with `bench_failures` and `reset_unknowns`. It exits non-zero when a check fails. With `-DKIT_CELLS` the same bench runs the mapped netlist `build/logic/lna_seq.v` on the kit's Verilog cell models.
+
+## Results
+
+The mapped sequencer has 35 cells (6 `sg13g2_dfrbpq_1`, one `sg13g2_lgcp_1`, 28 gates), 564 um² of cell area and 360 transistors.
+
+| Run | Result |
+|---|---|
+| Icarus, RTL | 72 checks, 0 failures, 0 unknown outputs |
+| Icarus, mapped netlist on kit cell models | 72 checks, 0 failures, 0 unknown outputs |
+| ngspice, cells at tt, tpre 01 | pwr_n falls 8.43 ns, pre falls 24.41 ns, rdy rises 80.50 ns, pwr_n rises 8.42 ns after the edge that samples en low |
+
+The ngspice run is `logic/lna_seq_tran.sp`. To repeat it, copy the deck, `cells/lna_seq.spice` and the kit's `.spiceinit` (with `set num_threads=1` added) into a run folder, set `PDK=ihp-sg13g2` and run `ngspice -b lna_seq_tran.sp`. clk, en and rst_n come from kit buffers driven with 100 ps edges, and each output drives 10 fF. The times include about 0.4 ns of gate and flip-flop delay.
+
+| Corner | pwr_n falls | pre falls | rdy rises | Current, clock gated | Current, counting |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 8.43 ns | 24.41 ns | 80.50 ns | 1.53 uA | 31.4 uA |
+| ss, 1.08 V, 85 C | 8.67 ns | 24.63 ns | 80.72 ns | 1.33 uA | 27.3 uA |
+| ss, 1.08 V, -40 C | 8.68 ns | 24.63 ns | 80.73 ns | 1.34 uA | 27.2 uA |
+| ff, 1.32 V, 85 C | 8.30 ns | 24.30 ns | 80.39 ns | 2.00 uA | 37.4 uA |
+
+The gated current is the average over two whole clock cycles in reset with the clock running. It comes from the clock gate's own input stage and stays within the 3 uA that the power-down budget gives the sequencer at ff_hot. At tt the run took 28.4 s of CPU time for 5301 time points, which is 5.4 ms a time point for the sequencer and three buffers alone.
