@@ -100,5 +100,7 @@ covers it. Findings S1 and S2 came from a second reading of the plan.
        the low two bits of 4 tests 1 cycle twice.
      - serious
      - Code 00, 01, 10, 11 gives 1, 2, 3, 4 cycles. The wake bench converts
-       the row's cycle count to the code and prints when pre falls.
-     - RTL bench over all four codes; ``wake`` prints ``pre_fall_ns``
+       the row's cycle count to the code and measures the precharge length
+       in cycles.
+     - RTL bench over all four codes; own row ``precharge_cycles`` at tpre
+       1 and 4 on the ``wake`` bench
