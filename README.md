@@ -34,11 +34,11 @@ All figures below are from one `signoff run signoff/orthoband.toml` on the schem
 | M1 current error, 20 mismatch samples at tt | ≤ 10 % | 5.76 | | | |
 | UWB pulse energy gain after wake-up | ≥ 18 dB | 21.62 | 20.24 | 21.35 | 21.47 |
 | Pulse energy gain in two enable windows | ≥ 18 dB | 21.62 | | | |
-| Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | TT | SH | SC | FH |
+| Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | 0.003 | 0.004 | 0.004 | 0.001 |
 | Noise figure at typical (stretch) | ≤ 4.5 dB | 3.16 | | | |
 | IIP3, two-tone at typical (stretch) | ≥ -12 dBm | -11.67 | | | |
 
-The whole signoff run took 241 s of wall time on 8 cores (the spec check itself 232 s), and `.ci/run` 4.5 minutes with the Python install.
+The whole `make check` took 254 s of wall time on 8 cores (the signoff spec check itself 247 s), and `.ci/run` 4.6 minutes with the Python install.
 
 Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench, reset test and OpenROAD flow, the drawn and extracted core, and the planted faults. No row is yet met on an extracted layout, which the specification asks of gain, noise figure, S11 and group delay.
 
