@@ -50,17 +50,16 @@ The mapped sequencer has 35 cells (6 `sg13g2_dfrbpq_1`, one `sg13g2_lgcp_1`, 28 
 
 | Run | Result |
 |---|---|
-| Icarus, RTL | 72 checks, 0 failures, 0 unknown outputs |
-| Icarus, mapped netlist on kit cell models | 72 checks, 0 failures, 0 unknown outputs |
-| ngspice, cells at tt, tpre 01 | pwr_n falls 8.43 ns, pre falls 24.41 ns, rdy rises 80.50 ns, pwr_n rises 8.42 ns after the edge that samples en low |
+| Icarus, RTL (`make test`) | 72 checks, 0 failures, 0 unknown outputs |
+| Icarus, mapped netlist on kit cell models (`make test`) | 72 checks, 0 failures, 0 unknown outputs |
 
-The ngspice run is `logic/lna_seq_tran.sp`. To repeat it, copy the deck, `cells/lna_seq.spice` and the kit's `.spiceinit` (with `set num_threads=1` added) into a run folder, set `PDK=ihp-sg13g2` and run `ngspice -b lna_seq_tran.sp`. clk, en and rst_n come from kit buffers driven with 100 ps edges, and each output drives 10 fF. The times include about 0.4 ns of gate and flip-flop delay.
+The sequencer also acts as transistors in every transient bench of the signoff run. The wake bench measures its edges inside the whole macro, from the en edge, with clk, en and rst_n from kit buffers with 100 ps edges. The times below are from the signoff run of the schematic that the README quotes.
 
-| Corner | pwr_n falls | pre falls | rdy rises | Current, clock gated | Current, counting |
-|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 8.43 ns | 24.41 ns | 80.50 ns | 1.53 uA | 31.4 uA |
-| ss, 1.08 V, 85 C | 8.67 ns | 24.63 ns | 80.72 ns | 1.33 uA | 27.3 uA |
-| ss, 1.08 V, -40 C | 8.68 ns | 24.63 ns | 80.73 ns | 1.34 uA | 27.2 uA |
-| ff, 1.32 V, 85 C | 8.30 ns | 24.30 ns | 80.39 ns | 2.00 uA | 37.4 uA |
+| Corner | pre falls, tpre 1 | rdy rises, tpre 1 | pre falls, tpre 4 | rdy rises, tpre 4 |
+|---|---|---|---|---|
+| tt | 16.24 ns | 72.28 ns | 40.27 ns | 96.32 ns |
+| ss_hot | 16.49 ns | 72.51 ns | 40.53 ns | 96.54 ns |
+| ss_cold | 16.50 ns | 72.52 ns | 40.53 ns | 96.55 ns |
+| ff_hot | 16.12 ns | 72.16 ns | 40.15 ns | 96.20 ns |
 
-The gated current is the average over two whole clock cycles in reset with the clock running. It comes from the clock gate's own input stage and stays within the 3 uA that the power-down budget gives the sequencer at ff_hot. At tt the run took 28.4 s of CPU time for 5301 time points, which is 5.4 ms a time point for the sequencer and three buffers alone.
+In the powerdown bench of the same run (ff_hot, en low, clk running) the sequencer's supply draws 2.03 uA. That current comes from the clock gate's own input stage and stays within the 3 uA that the power-down budget gives the sequencer.
