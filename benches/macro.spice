@@ -13,7 +13,8 @@ vbench vbench 0 {vddd}
 
 * 124.8 MHz clock, rising edges at 9.7 ns plus whole periods, so that an enable edge
 * at 10 ns is launched one cycle before its sampling edge
-vclock clock_source 0 PULSE(0 {vddd} 1.687n 100p 100p 3.9065n 8.013n)
+.param period=8.013n
+vclock clock_source 0 PULSE(0 {vddd} 1.687n 100p 100p {period/2-100p} {period})
 xclock clock_source clk vbench 0 driver
 
 * reset, released at 2 ns unless the deck says later

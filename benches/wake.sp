@@ -16,8 +16,9 @@ ven en_source 0 PWL(0 0 10n 0 10.1n {vddd})
 vtpre1 tpre1_source 0 {bit1*vddd}
 vtpre0 tpre0_source 0 {bit0*vddd}
 
-* the cycle count asked for, for the check of the code
+* the cycle count asked for and the clock period, for the check of the code
 vcycles cycles 0 {tpre}
+vperiod period_seconds 0 {period}
 
 * 8 GHz bursts over the windows ending 100 ns and 240 ns after the enable edge
 .param amplitude=2m
@@ -30,7 +31,7 @@ rgrid1 grid1 0 1meg
 rgrid2 grid2 0 1meg
 
 .control
-save v(vout) v(vddd) v(xdut.pre) v(rdy) i(vdda) i(vddd) v(cycles)
+save v(vout) v(vddd) v(xdut.pre) v(rdy) i(vdda) i(vddd) v(cycles) v(period_seconds)
 tran 50p 251n 0 200p
 set wr_singlescale
 let idd = -(i(vdda) + i(vddd))
@@ -41,7 +42,7 @@ meas tran pre_fall when pre_level=0.5 fall=1
 meas tran rdy_rise when rdy_level=0.5 rise=1
 let pre_fall_ns = (pre_fall - 10e-9)*1e9
 let rdy_rise_ns = (rdy_rise - 10e-9)*1e9
-let pre_cycles = (pre_fall - pre_rise)/8.013e-9
+let pre_cycles = (pre_fall - pre_rise)/v(period_seconds)[0]
 let pre_cycle_error = abs(pre_cycles - v(cycles)[0])
 print pre_fall_ns rdy_rise_ns pre_cycles pre_cycle_error
 wrdata wake.txt idd v(vout)

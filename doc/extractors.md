@@ -34,7 +34,7 @@ The band is 6.5 to 9.5 GHz for gain, S11, noise figure and group delay. mu is ta
 | `pulse_gain_db(time, v_out, v_in_half, window_out, window_in)` | 10·log10 of the output over the input pulse energy |
 | `iip3_dbm(time, v_out, emf, f_low, f_high, window)` | input intercept in dBm from the lower of the two third-order products, and its side |
 
-ngspice's `inoise_spectrum` includes the source resistor's noise at the simulation temperature. The noise factor is defined for a source at 290 K, so `noise_figure_db` replaces 4kTR by 4k·290·R. At 85 C this reads 0.37 dB above the plain ratio of inoise² to 4kTR for a 30 ohm series resistor behind 50 ohm.
+ngspice's `inoise_spectrum` includes the source resistor's noise at the simulation temperature. The noise factor is defined for a source at 290 K, so `noise_figure_db` replaces 4kTR by 4k·290·R. At 85 C this reads 0.37 dB above the plain ratio of inoise² to 4kTR for a 30 ohm series resistor behind 50 ohm, as `tests/test_noise.py` and `tests/test_ngspice_cases.py` check.
 
 The wake-up errors average the supply current over the window that ends at each time. The tone amplitude is a single-bin DFT at 8 GHz over the whole tone cycles that fit in that window, taken on a uniform resampling of the record, so the output's bias level drops out. The pulse post script removes the output's bias level, the mean over a quiet window before each pulse, before it integrates.
 
