@@ -25,9 +25,9 @@ All figures below are from one `signoff run signoff/orthoband.toml` on the schem
 | S11, worst over the band | ≤ -7 dB | -15.4 | -13.4 | -14.5 | -15.6 |
 | Group delay variation | ≤ 60 ps | 16.3 | 13.3 | 15.4 | 21.6 |
 | Supply power, enabled | ≤ 12 mW | 10.87 | | | |
-| Power-down current, clk running | ≤ 10 µA | | | | 3.80 |
+| Power-down current, clk running | ≤ 10 µA | | | | 3.79 |
 | Wake-up supply current error at 100 ns, tpre 1 and 4 cycles | ≤ 2 % | 0.008 | 0.094 | 0.217 | 0.036 |
-| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.002 | 0.003 | 0.005 | 0.001 |
+| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.001 | 0.003 | 0.005 | 0.001 |
 | Stability mu, least over 0.1 to 20 GHz | ≥ 1 | 1.34 | 1.32 | 1.31 | 1.39 |
 | Stage-2 bias loop phase margin | ≥ 45° | 93.4 | 95.4 | 94.4 | 93.5 |
 | Start-up supply current error | ≤ 2 % | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
@@ -38,7 +38,7 @@ All figures below are from one `signoff run signoff/orthoband.toml` on the schem
 | Noise figure at typical (stretch) | ≤ 4.5 dB | 3.16 | | | |
 | IIP3, two-tone at typical (stretch) | ≥ -12 dBm | -11.67 | | | |
 
-The whole `make check` took 254 s of wall time on 8 cores (the signoff spec check itself 247 s), and `.ci/run` 4.6 minutes with the Python install.
+The whole `make check` took 224 s of wall time on 8 cores (the signoff spec check itself 216 s), and `.ci/run` under 5 minutes with the Python install.
 
 Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench, reset test and OpenROAD flow, the drawn and extracted core, and the planted faults. No row is yet met on an extracted layout, which the specification asks of gain, noise figure, S11 and group delay.
 

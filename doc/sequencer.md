@@ -62,4 +62,4 @@ The sequencer also acts as transistors in every transient bench of the signoff r
 | ss_cold | 16.50 ns | 72.52 ns | 40.53 ns | 96.55 ns |
 | ff_hot | 16.12 ns | 72.16 ns | 40.15 ns | 96.20 ns |
 
-In the powerdown bench of the same run (ff_hot, en low, clk running) the sequencer's supply draws 2.03 uA. That current comes from the clock gate's own input stage and stays within the 3 uA that the power-down budget gives the sequencer.
+In the powerdown bench of the same run (ff_hot, en low, clk running) the sequencer's supply draws 2.02 uA. That current comes from the clock gate's own input stage and stays within the 3 uA that the power-down budget gives the sequencer.
