@@ -2,15 +2,133 @@
 .subckt lna_stage1 gin g1 s1 d2 vb1 vcas vss
 
 * series gate capacitor and gate bias
-xcs2 gin g1 cap_cmim w=57.7u l=57.7u    $ 5 pF, fitted series element and DC block
+xcs2 g1 gin cap_cmim w=57.7u l=57.7u    $ 5 pF, fitted series element and DC block
 xrb1 vb1 g1 vss rppd w=0.5u l=3.6u      $ 2 kohm, so that g1 settles within 2 % by 100 ns after a one-cycle precharge
 
 * ladder capacitance beside Cgs1
 xcex g1 s1 cap_cmim w=7.65u l=7.65u     $ 89 fF, makes up the fitted series capacitance with M1 at its noise-optimal width
 
 * cascode
-xm1 d1 g1 s1 vss sg13_lv_nmos w=180u l=0.13u ng=72 as=27.75p ad=27p ps=207.2u pd=201.6u  $ Ropt of 33 ohm at 7.75 GHz, 5.5 mA at 31 uA/um
-xm2 d2 vcas d1 vss sg13_lv_nmos w=120u l=0.13u ng=48 as=18.75p ad=18p ps=140u pd=134.4u  $ wide enough that M1 stays saturated at 1.05 V and ss with vcas at vdd1
+xm1_1 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_2 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_3 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_4 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_5 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_6 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_7 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_8 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_9 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_10 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_11 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_12 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_13 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_14 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_15 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_16 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_17 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_18 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_19 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_20 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_21 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_22 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_23 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_24 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_25 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_26 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_27 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_28 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_29 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_30 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_31 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_32 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_33 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_34 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_35 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_36 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_37 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_38 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_39 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_40 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_41 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_42 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_43 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_44 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_45 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_46 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_47 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_48 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_49 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_50 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_51 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_52 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_53 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_54 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_55 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_56 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_57 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_58 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_59 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_60 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_61 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_62 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_63 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_64 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_65 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_66 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_67 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_68 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_69 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_70 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_71 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_72 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_1 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_2 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_3 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_4 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_5 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_6 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_7 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_8 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_9 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_10 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_11 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_12 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_13 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_14 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_15 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_16 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_17 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_18 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_19 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_20 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_21 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_22 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_23 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_24 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_25 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_26 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_27 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_28 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_29 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_30 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_31 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_32 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_33 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_34 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_35 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_36 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_37 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_38 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_39 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_40 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_41 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_42 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_43 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_44 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_45 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_46 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_47 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_48 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 
 * RF ground for the cascode gate
 xcvcas vcas vss cap_cmim w=36.5u l=36.5u  $ 2 pF, 10 ohm at 8 GHz

@@ -5,8 +5,78 @@
 xcc d2 g3 cap_cmim w=28.8u l=28.8u      $ 1.25 pF, fitted with L3 and Rfb
 
 * common source with PMOS load
-xm3 vout g3 vss vss sg13_lv_nmos w=80u l=0.13u ng=32 as=12.75p ad=12p ps=95.2u pd=89.6u  $ 2.8 mA at 35 uA/um, vout settles at VGS3 near 0.65 V
-xm4 vout vbp vdd2 vdd2 sg13_lv_pmos w=100u l=0.13u ng=40 as=15.75p ad=15p ps=117.6u pd=112u  $ 28 uA/um keeps it saturated at 1.05 V and ss
+xm3_1 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_2 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_3 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_4 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_5 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_6 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_7 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_8 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_9 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_10 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_11 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_12 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_13 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_14 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_15 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_16 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_17 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_18 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_19 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_20 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_21 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_22 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_23 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_24 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_25 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_26 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_27 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_28 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_29 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_30 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_31 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm3_32 vout g3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_1 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_2 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_3 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_4 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_5 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_6 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_7 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_8 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_9 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_10 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_11 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_12 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_13 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_14 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_15 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_16 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_17 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_18 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_19 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_20 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_21 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_22 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_23 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_24 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_25 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_26 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_27 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_28 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_29 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_30 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_31 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_32 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_33 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_34 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_35 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_36 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_37 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_38 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_39 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm4_40 vout vbp vdd2 vdd2 sg13_lv_pmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 
 * DC bias loop, closed at the parent by joining fb to g3, so that a bench can open it
 xrfb vout fb vss rppd w=2u l=6u         $ 0.81 kohm, low enough to damp the L3 tank seen at g3 so that mu stays above 1
