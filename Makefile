@@ -10,7 +10,7 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: tables size logic sim crossings test check
+.PHONY: tables size logic sim crossings sweep test check layout wake-plot $(addprefix crossing-,$(CROSSINGS))
 
 # Device tables and input network fit
 tables:
@@ -28,21 +28,47 @@ build/logic/lna_seq.spice: rtl/lna_seq.sv logic/lna_seq.tcl logic/netlist_to_spi
 	$(PYTHON) logic/netlist_to_spice.py build/logic/lna_seq.json $(CELLS)/spice/sg13g2_stdcell.spice \
 		build/logic/lna_seq.spice --ports "clk rst_n en tpre1 tpre0 pwr_n pre rdy"
 
+# Drawn core (lna_core) for DRC, LVS and extraction
+layout:
+	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
+
 # One corner, bench by bench
-sim: logic
+sim: logic layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# Short benches at the corner crossings, outside CI
-crossings: logic
-	@for corner in $(CROSSINGS); do \
-		for bench in ac sp noise loop pulse wake; do \
-			echo "== $$bench at $$corner"; \
-			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
-		done; \
-	done
+# Every bench once at the corner crossings, outside CI; a miss is printed and the run goes on.
+# Corners run side by side with make -j4 crossings; each writes build/crossings/CORNER.log.
+CROSSING_BENCHES ?= ac sp noise op loop mirror power powerdown startup wake pulse duty twotone
+CROSSING_SCHEMATIC ?= ac sp noise
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+$(addprefix crossing-,$(CROSSINGS)): crossing-%: logic layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $*"; \
+		signoff sim benches/crossings.toml $$bench --corner $* --samples 0 --out build/signoff/crossings_$* \
+			|| echo "== $$bench at $* missed a row or failed"; \
+	done 2>&1 | tee build/crossings/$*.log
+	@for bench in $(CROSSING_SCHEMATIC); do \
+		echo "== $$bench at $* on the schematic"; \
+		signoff sim benches/crossings.toml $$bench --corner $* --samples 0 --schematic --out build/signoff/crossings_$*_schematic \
+			|| echo "== $$bench at $* on the schematic missed a row or failed"; \
+	done 2>&1 | tee build/crossings/$*_schematic.log
+
+# M1 width sweep, input network re-fitted at each width
+SWEEP_OPTIONS ?= --fingers 72,90,108,126,144 --branches cs2,cex --evaluations 15 --workers 3
+sweep:
+	$(PYTHON) -m orthoband.sweep $(SWEEP_OPTIONS)
+
+# Wake-up waveform at ss_cold, tpre 1, for the datasheet
+WAKE_RUN ?= build/signoff/wake_plot
+# A missed row still leaves the waveform to plot; signoff empties the run folder first, so a failed run leaves none.
+wake-plot: logic layout
+	-signoff sim $(CONFIG) wake --corner ss_cold --at tpre=1 --out $(WAKE_RUN)
+	$(PYTHON) -m orthoband.plot_wake $(WAKE_RUN) doc/wake_ss_cold.png --corner ss_cold --tpre 1
 
 # Extractor tests and the sequencer's RTL and gate benches
 test: logic
@@ -53,6 +79,7 @@ test: logic
 		$(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 	vvp -n build/logic/lna_seq_gates.vvp
 
-# Everything that CI runs
-check: test
+# Everything that CI runs, both configurations
+check: test layout
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)

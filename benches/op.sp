@@ -19,7 +19,8 @@ xpower pwr_n on vdda vdd1 vdd2 0 lna_power
 xbias iref vb1 vcas vbp g1 g3 vout pre on vdd1 vdd2 0 lna_bias
 xstage1 gin g1 s1 d2 vb1 vcas 0 lna_stage1
 xstage2 d2 g3 g3 vout vbp vdd2 0 lna_stage2
-xpassives rfin gin s1 d2 vdd1 0 lna_passives
+xpassives rfin gin s1 d2_probe vdd1 0 lna_passives
+vprobe d2_probe d2 0
 rsource rfin 0 50
 xtiepower pwr_n vdda 0 sg13g2_tielo
 xtieprecharge pre vdda 0 sg13g2_tielo
@@ -31,20 +32,25 @@ op
 let m1_margin_mv = 1000*(@n.xstage1.xm1_1.nsg13_lv_nmos[vds] - @n.xstage1.xm1_1.nsg13_lv_nmos[vdss])
 let m2_margin_mv = 1000*(@n.xstage1.xm2_1.nsg13_lv_nmos[vds] - @n.xstage1.xm2_1.nsg13_lv_nmos[vdss])
 let m3_margin_mv = 1000*(@n.xstage2.xm3_1.nsg13_lv_nmos[vds] - @n.xstage2.xm3_1.nsg13_lv_nmos[vdss])
-let m4_margin_mv = 1000*(@n.xstage2.xm4_1.nsg13_lv_pmos[vdss] - @n.xstage2.xm4_1.nsg13_lv_pmos[vds])
+let m4_margin_mv = 1000*(@n.xstage2.xm4_1.nsg13_lv_pmos[vds] - @n.xstage2.xm4_1.nsg13_lv_pmos[vdss])
 let replica_margin_mv = 1000*(@n.xbias.xreplica1.nsg13_lv_nmos[vds] - @n.xbias.xreplica1.nsg13_lv_nmos[vdss])
 let replica_cascode_margin_mv = 1000*(@n.xbias.xreplica_cascode1.nsg13_lv_nmos[vds] - @n.xbias.xreplica_cascode1.nsg13_lv_nmos[vdss])
-let reference_cascode_margin_mv = 1000*(@n.xbias.xref_cascode0.nsg13_lv_nmos[vds] - @n.xbias.xref_cascode0.nsg13_lv_nmos[vdss])
+let reference_cascode_margin_mv = 1000*(@n.xbias.xref_cascode.nsg13_lv_nmos[vds] - @n.xbias.xref_cascode.nsg13_lv_nmos[vdss])
 let reference_bottom_margin_mv = 1000*(@n.xbias.xref_bottom0.nsg13_lv_nmos[vds] - @n.xbias.xref_bottom0.nsg13_lv_nmos[vdss])
+let turnaround_bottom_margin_mv = 1000*(@n.xbias.xref_bottom1.nsg13_lv_nmos[vds] - @n.xbias.xref_bottom1.nsg13_lv_nmos[vdss])
+let mirror_output_margin_mv = 1000*(@n.xbias.xmirror_out1.nsg13_lv_pmos[vds] - @n.xbias.xmirror_out1.nsg13_lv_pmos[vdss])
+let load_bias_margin_mv = 1000*(@n.xbias.xload_bottom.nsg13_lv_nmos[vds] - @n.xbias.xload_bottom.nsg13_lv_nmos[vdss])
 print m1_margin_mv m2_margin_mv m3_margin_mv m4_margin_mv
 print replica_margin_mv replica_cascode_margin_mv reference_cascode_margin_mv reference_bottom_margin_mv
+print turnaround_bottom_margin_mv mirror_output_margin_mv load_bias_margin_mv
 
 * bias levels and currents
 let vdd1_v = v(vdd1)
 let vcas_v = v(vcas)
 let d1_v = v(xstage1.d1)
 let vb1_v = v(vb1)
-let m1_ma = 1000*@n.xstage1.xm1_1.nsg13_lv_nmos[ids]*72
-print vdd1_v vcas_v d1_v vb1_v m1_ma
+let m1_ma = 1000*i(vprobe)
+let cascode_bias_ua = 1e6*@n.xbias.xcas_top.nsg13_lv_nmos[ids]
+print vdd1_v vcas_v d1_v vb1_v m1_ma cascode_bias_ua
 .endc
 .end

@@ -2,6 +2,9 @@
 .include macro.spice
 .include enabled.spice
 
+* Sparse stops at the first step with the enabled copy beside the unpowered macro; KLU does not
+.option klu
+
 * supplies ramp over 100 ns while reset is held
 vdda vdda 0 PWL(0 0 100n {vdd})
 vddd vddd 0 PWL(0 0 100n {vddd})

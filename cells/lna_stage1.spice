@@ -2,13 +2,12 @@
 .subckt lna_stage1 gin g1 s1 d2 vb1 vcas vss
 
 * series gate capacitor and gate bias
-xcs2 g1 gin cap_cmim w=57.7u l=57.7u    $ 5 pF, fitted series element and DC block
-xrb1 vb1 g1 vss rppd w=0.5u l=3.6u      $ 2 kohm, so that g1 settles within 2 % by 100 ns after a one-cycle precharge
+xcs2 g1 gin cap_cmim w=55.1u l=55.1u    $ 4.6 pF, the fitted series capacitor; the fit for least noise drives it toward a DC block
+xrb1 vb1 g1 vss rppd w=0.5u l=3.6u      $ 2 kohm, so that g1 follows vb1 by rdy after a one-cycle precharge with 4.6 pF on g1
 
-* ladder capacitance beside Cgs1
-xcex g1 s1 cap_cmim w=7.65u l=7.65u     $ 89 fF, makes up the fitted series capacitance with M1 at its noise-optimal width
-
-* cascode
+* cascode, one finger an instance on the RF model as the extraction writes it (no m=)
+* M1: 108 fingers of 2.5 um, 5.5 mA at 20 uA/um, the least noise figure of the width fit
+* M2: 81 fingers, low VGS so that M1 keeps 100 mV above saturation at ss
 xm1_1 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm1_2 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm1_3 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
@@ -81,6 +80,42 @@ xm1_69 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.
 xm1_70 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm1_71 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm1_72 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_73 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_74 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_75 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_76 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_77 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_78 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_79 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_80 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_81 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_82 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_83 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_84 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_85 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_86 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_87 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_88 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_89 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_90 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_91 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_92 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_93 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_94 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_95 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_96 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_97 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_98 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_99 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_100 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_101 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_102 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_103 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_104 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_105 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_106 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_107 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm1_108 d1 g1 s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm2_1 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm2_2 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm2_3 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
@@ -129,6 +164,39 @@ xm2_45 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=
 xm2_46 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm2_47 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 xm2_48 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_49 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_50 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_51 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_52 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_53 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_54 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_55 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_56 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_57 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_58 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_59 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_60 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_61 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_62 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_63 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_64 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_65 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_66 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_67 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_68 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_69 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_70 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_71 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_72 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_73 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_74 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_75 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_76 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_77 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_78 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_79 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_80 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
+xm2_81 d2 vcas d1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 pre_layout=0 as=0.375p ad=0.375p ps=2.8u pd=2.8u
 
 * RF ground for the cascode gate
 xcvcas vcas vss cap_cmim w=36.5u l=36.5u  $ 2 pF, 10 ohm at 8 GHz

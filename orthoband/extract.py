@@ -269,6 +269,68 @@ def wake_errors(time, supply_current, vout, t_check, t_final, f_tone, window):
     return current_error, gain_error
 
 
+def rise_time(time, values, level, after):
+    """Time of the first rise through level after the time after, by linear interpolation."""
+    time, values = _time_data(time, values, "values")
+    level = _scalar("level", level)
+    after = _scalar("after", after)
+    if not time[0] <= after < time[-1]:
+        raise ValueError(f"after {after:g} s lies outside the data, {time[0]:g} to {time[-1]:g} s")
+    later = time > after
+    grid = np.concatenate(([after], time[later]))
+    samples = np.concatenate(([np.interp(after, time, values)], values[later]))
+    crossings = np.flatnonzero((samples[:-1] < level) & (samples[1:] >= level))
+    if crossings.size == 0:
+        raise ValueError(f"values never rise through {level:g} after {after:g} s")
+    index = int(crossings[0])
+    t0, t1, v0, v1 = grid[index], grid[index + 1], samples[index], samples[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def _span_and_settled(time, span, settled_window):
+    start, stop = _window(time, span, "span")
+    settled_start, settled_stop = _window(time, settled_window, "settled_window")
+    if settled_start < start or settled_stop > stop:
+        raise ValueError("settled_window must lie inside span")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("span holds fewer than two points")
+    return inside, settled_start, settled_stop
+
+
+def droop(time, values, span, settled_window):
+    """Settled level less the least value over the span, and the time of that value.
+
+    The settled level is the mean over settled_window, which must lie inside the span.
+    """
+    time, values = _time_data(time, values, "values")
+    inside, settled_start, settled_stop = _span_and_settled(time, span, settled_window)
+    settled = _window_average(time, values, settled_start, settled_stop)
+    index = np.flatnonzero(inside)[np.argmin(values[inside])]
+    return float(settled - values[index]), float(time[index])
+
+
+def peak_ratio(time, values, span, settled_window):
+    """Greatest value over the span against the mean over settled_window, and its time."""
+    time, values = _time_data(time, values, "values")
+    inside, settled_start, settled_stop = _span_and_settled(time, span, settled_window)
+    settled = _window_average(time, values, settled_start, settled_stop)
+    if settled <= 0.0:
+        raise ValueError(f"settled value {settled:g} is not positive")
+    index = np.flatnonzero(inside)[np.argmax(values[inside])]
+    return float(values[index] / settled), float(time[index])
+
+
+def gate_covers(time, gate, start, stop):
+    """Fail unless gate stays above one half from start to stop."""
+    time, gate = _time_data(time, gate, "gate")
+    start, stop = _window(time, (start, stop), "gate window")
+    samples = np.interp(np.concatenate(([start], time[(time > start) & (time < stop)], [stop])), time, gate)
+    low = samples < 0.5
+    if np.any(low):
+        raise ValueError(f"gate is low inside {start:g} to {stop:g} s")
+
+
 def _window(time, window, name):
     if window is None:
         raise ValueError(f"{name} is missing")

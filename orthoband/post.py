@@ -20,16 +20,25 @@ BENCHES = {
     "ac": ("ac.txt", "frequency h.re h.im", "h = v(vout) / (v(emf) / 2), 6.5 to 9.5 GHz or wider"),
     "sp": ("sp.txt", "frequency s11.re s11.im s21.re s21.im s12.re s12.im s22.re s22.im", "S_1_1 S_2_1 S_1_2 S_2_2, port 1 the 50 ohm source, port 2 vout, 0.1 to 20 GHz"),
     "noise": ("noise.txt", "frequency inoise", "inoise_spectrum of .noise v(vout) with the source EMF as input, 6.5 to 9.5 GHz or wider"),
-    "wake": ("wake.txt", "time idd vout", "idd = current out of vdda (positive), v(vout); en edge at 10 ns, 8 GHz tone over 107 to 110 ns and 247 to 250 ns, stop 250 ns"),
+    "wake": (
+        "wake.txt",
+        "time idd vout ia vdda rdy pre tone ready vb1 g1",
+        "idd = current out of both supplies, v(vout), ia = current into the supply wire, v(vdda) at the macro, "
+        "rdy and pre over vddd, the 8 GHz burst gate, rdy's clock edge, v(vb1), v(g1); en edge at 10 ns, "
+        "bursts over 106.5 to 110.5 ns, from 1 ns before to 3.5 ns after rdy's edge and over 246.5 to 250.5 ns, stop 251 ns",
+    ),
     "pulse": ("pulse.txt", "time vout vin_half", "v(vout), v(emf) / 2; en edge at 10 ns, pulse centred at 120 ns, stop 126 ns"),
     "duty": ("duty.txt", "time vout vin_half", "v(vout), v(emf) / 2; en high 10 to 130 ns and from 146 ns, pulses centred at 120 and 260 ns, stop 266 ns"),
     "twotone": ("twotone.txt", "time vout emf", "v(vout), v(emf); 7.9 and 8.1 GHz tones of equal EMF behind 50 ohm, stop 15 ns"),
 }
 
 # Measurement times, from the decks' time origin
+WAKE_ENABLE = 10e-9
 WAKE_CHECK = 110e-9
 WAKE_FINAL = 250e-9
 WAKE_WINDOW = 2e-9
+# Least burst before rdy's rise, so that the output tone has settled
+WAKE_LEAD = 1e-9
 PULSE_WINDOWS = [
     {"baseline": (105e-9, 115e-9), "in": (116e-9, 124e-9), "out": (116e-9, 126e-9)},
 ]
@@ -89,11 +98,47 @@ def post_noise(data):
     return {"nf_max_db": nf}
 
 
+def ready_time(data):
+    """rdy's rise, checked to lie inside the burst that the deck placed around its clock edge."""
+    time = data["time"]
+    edge = data["ready"][0]
+    if not np.all(data["ready"] == edge):
+        raise PostError("rdy's clock edge is not one constant")
+    rise = extract.rise_time(time, data["rdy"], 0.5, WAKE_ENABLE)
+    print(f"post wake: rdy rose at {rise * 1e9:.3f} ns, {(rise - edge) * 1e9:.3f} ns after its clock edge")
+    try:
+        extract.gate_covers(time, data["tone"], rise - WAKE_LEAD, rise + WAKE_WINDOW)
+    except ValueError:
+        raise PostError(
+            f"rdy rose at {rise * 1e9:.3f} ns, outside the burst that the deck placed for a clock edge at {edge * 1e9:.3f} ns"
+        ) from None
+    return rise
+
+
 def post_wake(data):
-    current, gain = extract.wake_errors(
-        data["time"], data["idd"], data["vout"], WAKE_CHECK, WAKE_FINAL, F_TONE, WAKE_WINDOW
+    time = data["time"]
+    current, gain = extract.wake_errors(time, data["idd"], data["vout"], WAKE_CHECK, WAKE_FINAL, F_TONE, WAKE_WINDOW)
+
+    # Settling over the first window after rdy's rise
+    rise = ready_time(data)
+    current_ready, gain_ready = extract.wake_errors(
+        time, data["idd"], data["vout"], rise + WAKE_WINDOW, WAKE_FINAL, F_TONE, WAKE_WINDOW
     )
-    return {"idd_error_pct": current, "gain_error_db": gain}
+
+    # Supply disturbance from the enable edge on
+    span = (WAKE_ENABLE, WAKE_FINAL)
+    settled = (WAKE_FINAL - WAKE_WINDOW, WAKE_FINAL)
+    droop, droop_time = extract.droop(time, data["vdda"], span, settled)
+    ratio, peak_time = extract.peak_ratio(time, data["ia"], span, settled)
+    print(f"post wake: least vdda at {droop_time * 1e9:.3f} ns, peak supply current at {peak_time * 1e9:.3f} ns")
+    return {
+        "idd_error_pct": current,
+        "gain_error_db": gain,
+        "idd_error_rdy_pct": current_ready,
+        "gain_error_rdy_db": gain_ready,
+        "droop_mv": droop * 1e3,
+        "peak_ratio": ratio,
+    }
 
 
 def pulse_gains(data, windows):

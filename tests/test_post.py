@@ -104,22 +104,79 @@ def test_noise_needs_temperature(tmp_path, monkeypatch, capsys):
     assert len(captured.err.strip().splitlines()) == 1
 
 
-def test_wake(tmp_path, monkeypatch, capsys):
+def wake_record(rdy_rise=82.5e-9, edge=81.82e-9):
+    """Settling current and tone, a supply dip and a current peak, rdy rising inside its burst."""
     time = uneven_time(250e-9, 2e-12, 21)
     time = np.append(time[time < 250e-9], 250e-9)
     idd = settling(time, 8.9e-3, 1.0, 30e-9)
     vout = 0.5 + settling(time, 0.1, 0.6, 40e-9) * np.sin(2 * np.pi * 8e9 * time)
-    write_bench(tmp_path, "wake", {"time": time, "idd": idd, "vout": vout})
+    ia = 7.98e-3 * (1 + 0.5 * np.exp(-(((time - 19e-9) / 0.5e-9) ** 2)))
+    vdda = 1.0792 - 0.012 * np.exp(-(((time - 18e-9) / 0.5e-9) ** 2))
+    rdy = np.clip((time - rdy_rise) / 50e-12 + 0.5, 0.0, 1.0)
+    bursts = [(106.5e-9, 110.5e-9), (edge - 1e-9, edge + 3.5e-9), (246.5e-9, 250.5e-9)]
+    tone = np.zeros(time.shape)
+    for start, stop in bursts:
+        tone[(time >= start) & (time <= stop)] = 1.0
+    return {
+        "time": time,
+        "idd": idd,
+        "vout": vout,
+        "ia": ia,
+        "vdda": vdda,
+        "rdy": rdy,
+        "pre": np.where((time > 18.5e-9) & (time < 26.5e-9), 1.0, 0.0),
+        "tone": tone,
+        "ready": np.full(time.shape, edge),
+        "vb1": np.full(time.shape, 0.74),
+        "g1": np.full(time.shape, 0.74),
+    }
 
-    status, figures, _ = run_post("wake", tmp_path, monkeypatch, capsys)
 
-    assert status == 0
+def test_wake(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path, "wake", wake_record())
+
+    status, figures, captured = run_post("wake", tmp_path, monkeypatch, capsys)
+
+    assert status == 0, captured.err
     current_check = settling_mean(8.9e-3, 1.0, 30e-9, 108e-9, 110e-9)
     current_final = settling_mean(8.9e-3, 1.0, 30e-9, 248e-9, 250e-9)
     tone_check = settling_tone_amplitude(0.1, 0.6, 40e-9, 8e9, 108e-9, 110e-9)
     tone_final = settling_tone_amplitude(0.1, 0.6, 40e-9, 8e9, 248e-9, 250e-9)
     assert figures["idd_error_pct"] == pytest.approx((1 - current_check / current_final) * 100, rel=1e-3)
     assert figures["gain_error_db"] == pytest.approx(-20 * math.log10(tone_check / tone_final), rel=2e-3)
+    # Settling over the window that starts at rdy's rise, 82.5 ns
+    current_ready = settling_mean(8.9e-3, 1.0, 30e-9, 82.5e-9, 84.5e-9)
+    tone_ready = settling_tone_amplitude(0.1, 0.6, 40e-9, 8e9, 82.5e-9, 84.5e-9)
+    assert figures["idd_error_rdy_pct"] == pytest.approx((1 - current_ready / current_final) * 100, rel=1e-3)
+    assert figures["gain_error_rdy_db"] == pytest.approx(-20 * math.log10(tone_ready / tone_final), rel=2e-3)
+    assert figures["droop_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["peak_ratio"] == pytest.approx(1.5, rel=1e-4)
+    assert "rdy rose at 82.500 ns" in captured.out
+
+
+@pytest.mark.parametrize("rdy_rise", [81.5e-9, 83.5e-9, 90e-9])
+def test_wake_fails_when_rdy_misses_its_burst(tmp_path, monkeypatch, capsys, rdy_rise):
+    # Too little tone before the rise, or a window running past the burst
+    write_bench(tmp_path, "wake", wake_record(rdy_rise=rdy_rise))
+
+    status, figures, captured = run_post("wake", tmp_path, monkeypatch, capsys)
+
+    assert status == 1
+    assert not figures
+    assert "outside the burst" in captured.err
+    assert len(captured.err.strip().splitlines()) == 1
+
+
+def test_wake_fails_without_rdy(tmp_path, monkeypatch, capsys):
+    record = wake_record()
+    record["rdy"] = np.zeros(record["time"].shape)
+    write_bench(tmp_path, "wake", record)
+
+    status, figures, captured = run_post("wake", tmp_path, monkeypatch, capsys)
+
+    assert status == 1
+    assert not figures
+    assert "never rise" in captured.err
 
 
 def pulse_record(stop, pulses):
@@ -198,3 +255,42 @@ def test_command_line(tmp_path):
     )
     assert result.returncode == 1
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_wake_plot(tmp_path, capsys):
+    pytest.importorskip("matplotlib")
+    from orthoband import plot_wake
+
+    write_bench(tmp_path, "wake", wake_record())
+    output = tmp_path / "plot" / "wake.png"
+
+    assert plot_wake.main([str(tmp_path), str(output)]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    printed = capsys.readouterr().out
+    assert "pre falls at 26.50 ns" in printed
+    assert "rdy rises at 82.50 ns" in printed
+
+
+@pytest.mark.parametrize("name", ["ss_cold_tpre_1", "ss_cold_tpre_1.0"])
+def test_wake_plot_finds_signoff_run_folder(tmp_path, name):
+    from orthoband import plot_wake
+
+    inner = tmp_path / "spec" / "wake" / name
+    inner.mkdir(parents=True)
+    write_bench(inner, "wake", wake_record())
+    assert plot_wake.run_folder(str(tmp_path), "ss_cold", 1) == str(inner)
+
+
+@pytest.mark.parametrize("change", ["missing", "no_pre"])
+def test_wake_plot_fails_without_record(tmp_path, capsys, change):
+    from orthoband import plot_wake
+
+    if change == "no_pre":
+        record = wake_record()
+        record["pre"] = np.zeros(record["time"].shape)
+        write_bench(tmp_path, "wake", record)
+        pytest.importorskip("matplotlib")
+    status = plot_wake.main([str(tmp_path), str(tmp_path / "wake.png")])
+    assert status == 1
+    assert not (tmp_path / "wake.png").exists()
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from orthoband.extract import tone_amplitude, wake_errors
+from orthoband.extract import droop, gate_covers, peak_ratio, rise_time, tone_amplitude, wake_errors
 
 F_TONE = 8e9
 T_CHECK = 110e-9
@@ -160,3 +160,124 @@ def test_garbled_input_fails(change, reason):
         arguments["time"] = []
     with pytest.raises(ValueError, match=reason):
         wake_errors(**arguments)
+
+
+# Supply disturbance and rdy's rise
+
+
+def dip(time, centre, depth, width):
+    """Gaussian dip of the given depth, centred at centre."""
+    return depth * np.exp(-(((time - centre) / width) ** 2))
+
+
+def supply_record(seed=7):
+    time = uneven_time(260e-9, 20e-12, seed)
+    return np.union1d(time, [18e-9, 30e-9, 40e-9, 250e-9])
+
+
+@pytest.mark.parametrize("first, second", [(0.025, 0.012), (0.012, 0.025)])
+def test_droop_takes_deeper_dip(first, second):
+    time = supply_record()
+    vdda = 1.079 - dip(time, 18e-9, first, 1e-9) - dip(time, 40e-9, second, 1e-9)
+    value, at = droop(time, vdda, (10e-9, 250e-9), (248e-9, 250e-9))
+    print(f"droop {value * 1e3:.3f} mV at {at * 1e9:.2f} ns")
+    assert value == pytest.approx(0.025, rel=1e-3)
+    assert at == pytest.approx(18e-9 if first > second else 40e-9, abs=0.1e-9)
+
+
+def test_droop_ignores_overshoot_and_time_before_span():
+    time = supply_record()
+    # a rise above the settled level and a dip before the span count for nothing
+    vdda = 1.079 + dip(time, 30e-9, 0.05, 1e-9) - dip(time, 5e-9, 0.2, 1e-9)
+    value, _ = droop(time, vdda, (10e-9, 250e-9), (248e-9, 250e-9))
+    assert value == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(2.7, 1.4), (1.4, 2.7)])
+def test_peak_ratio_takes_higher_peak(first, second):
+    time = supply_record()
+    final = 7.98e-3
+    current = final * (1 + dip(time, 18e-9, first - 1, 0.8e-9) + dip(time, 30e-9, second - 1, 0.8e-9))
+    ratio, at = peak_ratio(time, current, (10e-9, 250e-9), (248e-9, 250e-9))
+    print(f"peak ratio {ratio:.4f} at {at * 1e9:.2f} ns")
+    assert ratio == pytest.approx(2.7, rel=1e-3)
+    assert at == pytest.approx(18e-9 if first > second else 30e-9, abs=0.1e-9)
+
+
+def test_peak_ratio_against_settled_mean():
+    # The peak is taken against the mean of the settled window, not its last point
+    time = supply_record()
+    ramp = np.interp(time, [248e-9, 250e-9], [6e-3, 10e-3])
+    current = np.where(time < 248e-9, 8e-3, ramp) + dip(time, 20e-9, 4e-3, 1e-9)
+    ratio, _ = peak_ratio(time, current, (10e-9, 250e-9), (248e-9, 250e-9))
+    assert ratio == pytest.approx(12e-3 / 8e-3, rel=2e-3)
+
+
+def test_rise_time_interpolates_first_rise_after_enable():
+    time = np.array([0.0, 5e-9, 6e-9, 20e-9, 80e-9, 81e-9, 82e-9, 100e-9])
+    rdy = np.array([0.0, 0.0, 1.0, 0.0, 0.0, 0.2, 0.8, 0.8])
+    # the reset glitch before 10 ns is not rdy's rise
+    assert rise_time(time, rdy, 0.5, 10e-9) == pytest.approx(81.5e-9, rel=1e-12)
+    assert rise_time(time, rdy, 0.5, 0.0) == pytest.approx(5.5e-9, rel=1e-12)
+
+
+def test_rise_time_starting_high_waits_for_next_rise():
+    time = np.linspace(0, 100e-9, 101)
+    rdy = np.where((time < 30e-9) | (time > 60.5e-9), 1.0, 0.0)
+    assert rise_time(time, rdy, 0.5, 10e-9) == pytest.approx(60.5e-9, rel=1e-9)
+
+
+def test_gate_covers():
+    time = np.linspace(0, 100e-9, 10001)
+    gate = ((time >= 78e-9) & (time <= 85e-9)).astype(float)
+    gate_covers(time, gate, 80e-9, 84e-9)
+    with pytest.raises(ValueError, match="low"):
+        gate_covers(time, gate, 76e-9, 80e-9)
+    with pytest.raises(ValueError, match="low"):
+        gate_covers(time, gate, 84e-9, 86e-9)
+
+
+@pytest.mark.parametrize(
+    "function, change, reason",
+    [
+        ("droop", "missing", "missing"),
+        ("droop", "nan", "non-finite"),
+        ("droop", "span_late", "outside the data"),
+        ("droop", "settled_outside", "inside span"),
+        ("peak", "zero_final", "not positive"),
+        ("peak", "negative_final", "not positive"),
+        ("peak", "short", "points"),
+        ("rise", "never", "never rise"),
+        ("rise", "after_late", "outside the data"),
+        ("gate", "window_late", "outside the data"),
+    ],
+)
+def test_supply_garbled_input_fails(function, change, reason):
+    time = supply_record()
+    values = 1.079 - dip(time, 18e-9, 0.02, 1e-9)
+    span, settled = (10e-9, 250e-9), (248e-9, 250e-9)
+    if change == "missing":
+        values = None
+    elif change == "nan":
+        values = values.copy()
+        values[40] = np.nan
+    elif change == "span_late":
+        span = (10e-9, 400e-9)
+    elif change == "settled_outside":
+        span = (10e-9, 200e-9)
+    elif change == "zero_final":
+        values = np.zeros(time.shape)
+    elif change == "negative_final":
+        values = -values
+    elif change == "short":
+        values = values[:-1]
+    with pytest.raises(ValueError, match=reason):
+        if function == "droop":
+            droop(time, values, span, settled)
+        elif function == "peak":
+            peak_ratio(time, values, span, settled)
+        elif function == "rise":
+            after = 300e-9 if change == "after_late" else 10e-9
+            rise_time(time, np.zeros(time.shape), 0.5, after)
+        else:
+            gate_covers(time, np.ones(time.shape), 250e-9, 300e-9)
