@@ -104,3 +104,86 @@ covers it. Findings S1 and S2 came from a second reading of the plan.
        in cycles.
      - RTL bench over all four codes; own row ``precharge_cycles`` at tpre
        1 and 4 on the ``wake`` bench
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was reviewed from its netlists, operating points and
+wake waveforms, one bench at one corner. Findings V1 to V7 came from that
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - M1 to M4 ran on the kit's low-frequency calibration. On the RF
+       calibration the figures depend on how the devices are written: at
+       ss_hot 19.56 dB and 4.00 dB as the extraction writes them, 15.04 dB
+       and 5.25 dB as 8-finger instances with the pre-layout estimate.
+     - serious
+     - M1 to M3 are written one finger an instance with ``rfmode=1`` and
+       ``pre_layout=0``. M4 stays on ``rfmode=0``, because its RF model
+       stalls the start-up transient near zero supply; at ss_hot that form
+       reads 0.25 dB more gain than ``rfmode=1`` on M4.
+     - every RF row, on the extracted core
+   * - V2
+     - The gain margin at ss_hot covered about 5 fF a node; MIM plates and
+       10 fF of route took the gain to 17.89 dB.
+     - serious
+     - Plate and route loads in the schematic until the core was drawn,
+       stage-1 tank and stage 2 re-fitted, then the passives re-fitted on
+       the extracted core.
+     - ``gain`` row at ss_hot, extracted
+   * - V3
+     - Cs2 at 5 pF was a DC block and Cex made the match; a wider M1 without
+       Cex was better.
+     - serious
+     - M1 width chosen by ``make sweep``, which re-fits the input network
+       at each width at fixed current: among the fits that hold S11, 108
+       fingers without Cex gives the least noise figure (3.63 dB at
+       ss_hot, schematic), and Cex costs 0.16 to 0.34 dB from 90 fingers
+       up. Cs2 stays the fitted series element at 4.6 pF.
+     - ``make sweep``, recorded in ``doc/sweep.md``
+   * - V4
+     - Inrush at enable was 2.7 times the final current, rising at
+       117 mA/ns, invisible to an ideal vdda.
+     - serious
+     - The wake bench feeds vdda through 1 nH of supply wiring; the header
+       gates are ramped through resistors.
+     - own rows ``wake_droop`` and ``wake_peak``
+   * - V5
+     - M1 had 55 to 60 mV above its saturation voltage at ss, vcas followed
+       vdd1 at ss_cold, and the replica and reference cascodes left
+       saturation at ss_hot and ff_hot.
+     - serious
+     - Wider M2 and M1, vcas from a 100 uA diode branch that tracks VT, a
+       reference cascode sized to fit at ff_hot, uncascoded turnaround legs
+       and a separate load-bias branch.
+     - ``op`` bench margins; own row ``m1_headroom``
+   * - V6
+     - M1's current moved -7.8 % and +6.8 % over the corners before
+       mismatch.
+     - minor
+     - Not brought within 5 %: M1 draws 5.03 to 5.91 mA (-8.6 % to
+       +7.5 %, op bench). The PMOS outputs see vdd1 less vb1 (0.36 to
+       0.76 V) while the diodes sit at their VSG plus about 50 mV across
+       the level resistor, and an output cascode does not fit at 1.08 V. The
+       mirror bench ran with 20 samples at ss_cold and ff_hot once; at
+       ff_hot 5 of 20 samples exceed 10 %.
+     - ``mirror`` row at tt; the runs in ``doc/crossings.md``
+   * - V7
+     - Precharge copied an unsettled vb1 at ss_cold.
+     - minor
+     - Partly fixed. rdy is judged too: the wake bench measures the errors
+       right at rdy's rise, and the plot shows vb1 and g1 at pre's fall.
+       At tpre 1 vb1 is still 15 to 84 mV short at pre's fall; four
+       fixes tried did not settle it (``doc/notes/bias-precharge-tpre1.md``),
+       so this stays open.
+     - own rows ``wake_current_rdy`` and ``wake_gain_rdy``;
+       ``doc/wake_ss_cold.png``

@@ -2,12 +2,12 @@
 
 orthoband-lna is a power-gated low-noise amplifier macro for the 6 to 10 GHz impulse-radio UWB receiver on IHP SG13G2. It amplifies the antenna signal into the high-impedance input pair of the receiver's pulse detector and is switched on only around expected pulses. A clocked sequencer turns the stages on, precharges their bias nodes and flags the amplifier ready within a guaranteed time.
 
-The input match is a second-order Chebyshev LC ladder in which M1's gate-source capacitance is the series capacitor and its inductive degeneration the resistive termination. A series gate capacitor Cs2 and a small gate-source capacitor Cex let M1 sit at its noise-optimal width while the match holds. Stage 1 is an sg13_lv cascode with a parallel-resonant load, and stage 2 is a common-source stage with a PMOS load and a resistive DC bias loop.
+The input match is a second-order Chebyshev LC ladder in which M1's gate-source capacitance, in series with the gate capacitor Cs2, is the series capacitor and its inductive degeneration the resistive termination. M1's width was chosen by a simulated width sweep at fixed current, and Cs2 is the fitted series element that lets it sit there. Stage 1 is an sg13_lv cascode with a parallel-resonant load, and stage 2 is a common-source stage with a PMOS load and a resistive DC bias loop. The core (stages, bias, headers and capacitors) is drawn; the inductors stay lumped outside it.
 
 ```
              package          macro (orthoband_lna)
  50 ohm ──Lbw 0.5nH──┬── rfin ──Lg──┤Cs2├──┬─ g1      d2 ──┤Cc├── g3 ─┬─ M3/M4 ── vout ──▶ detector
- port                │              │   Cex│ M1─M2 cascode ─┤          Rfb (vout to g3)      input pair
+ port                │              │      │ M1─M2 cascode ─┤          Rfb (vout to g3)      input pair
                    Cpad 60fF     LP1 ∥ CP1   │           L3 to vdd1
                                             Ls
  iref ──▶ lna_bias (mirrors, replica) ──▶ vb1 (M1 gate via Rb1), vcas (M2 gate), vbp (M4 gate)
@@ -16,33 +16,57 @@ The input match is a second-order Chebyshev LC ladder in which M1's gate-source 
 
 ## Results
 
-All figures below are from one `signoff run signoff/orthoband.toml` on the schematic (transistor netlists with estimated wire loads, no layout yet), with the sequencer acting as kit standard cells in every transient. Each is the worst over the corners that the row names. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs).
+The figures below come from one `make check`, whose `signoff run signoff/orthoband.toml` simulates the drawn core (lna_core) from its extraction, with the lumped inductors, the package and the sequencer's kit cells around it. signoff's own table marks each row "met on the schematic", because the lumped passives and the sequencer's cells have no layout; the core inside those runs is the extracted one. The loop, mirror and op benches open the circuit inside the core or probe its devices, so they run on the schematic. Each figure is the worst over the corners that the row names. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Voltage gain, least over 6.5 to 9.5 GHz | ≥ 18 dB | 19.84 | 18.65 | 19.56 | 19.66 |
-| Noise figure, worst over the band, referred to 290 K | ≤ 5.5 dB | 3.16 | 3.93 | 2.69 | 3.63 |
-| S11, worst over the band | ≤ -7 dB | -15.4 | -13.4 | -14.5 | -15.6 |
-| Group delay variation | ≤ 60 ps | 16.3 | 13.3 | 15.4 | 21.6 |
-| Supply power, enabled | ≤ 12 mW | 10.87 | | | |
-| Power-down current, clk running | ≤ 10 µA | | | | 3.79 |
-| Wake-up supply current error at 100 ns, tpre 1 and 4 cycles | ≤ 2 % | 0.008 | 0.094 | 0.217 | 0.036 |
-| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.001 | 0.003 | 0.005 | 0.001 |
-| Stability mu, least over 0.1 to 20 GHz | ≥ 1 | 1.34 | 1.32 | 1.31 | 1.39 |
-| Stage-2 bias loop phase margin | ≥ 45° | 93.4 | 95.4 | 94.4 | 93.5 |
-| Start-up supply current error | ≤ 2 % | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| M1 current error, 20 mismatch samples at tt | ≤ 10 % | 5.76 | | | |
-| UWB pulse energy gain after wake-up | ≥ 18 dB | 21.62 | 20.24 | 21.35 | 21.47 |
-| Pulse energy gain in two enable windows | ≥ 18 dB | 21.62 | | | |
-| Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | 0.003 | 0.004 | 0.004 | 0.001 |
-| Noise figure at typical (stretch) | ≤ 4.5 dB | 3.16 | | | |
-| IIP3, two-tone at typical (stretch) | ≥ -12 dBm | -11.67 | | | |
+| Voltage gain, least over 6.5 to 9.5 GHz | ≥ 18 dB | 20.86 | 19.31 | 20.43 | 20.87 |
+| Noise figure, worst over the band, referred to 290 K | ≤ 5.5 dB | 3.05 | 3.79 | 2.54 | 3.58 |
+| S11, worst over the band | ≤ -7 dB | -11.41 | -10.83 | -11.45 | -11.33 |
+| Group delay variation | ≤ 60 ps | 28.2 | 36.2 | 33.6 | 27.5 |
+| Stability mu, least over 0.1 to 20 GHz | ≥ 1 | 1.057 | 1.078 | 1.053 | 1.066 |
+| Supply power, enabled | ≤ 12 mW | 10.97 | | | |
+| Power-down current, clk running | ≤ 10 µA | | | | 3.46 |
+| Wake-up supply current error at 100 ns, tpre 1 and 4 cycles | ≤ 2 % | 0.008 | 0.158 | 0.174 | 0.022 |
+| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.002 | 0.007 | 0.007 | 0.003 |
+| Supply current error after rdy rises, tpre 1 and 4 (own row) | ≤ 2 % | 0.118 | 0.936 | 1.083 | 0.116 |
+| 8 GHz gain error after rdy rises, tpre 1 and 4 (own row) | ≤ 1 dB | 0.004 | 0.051 | 0.054 | 0.008 |
+| vdda droop inside the macro through 1 nH of supply wire (own row) | ≤ 30 mV | 14.7 | 7.2 | 8.9 | 9.5 |
+| Peak supply current against its final value (own row) | ≤ 2 | 1.10 | 1.06 | 1.07 | 1.17 |
+| Stage-2 bias loop phase margin (schematic) | ≥ 45° | 91.9 | 94.0 | 92.5 | 91.9 |
+| Start-up supply current error | ≤ 2 % | STARTUP_TT | STARTUP_SS_HOT | STARTUP_SS_COLD | STARTUP_FF_HOT |
+| M1 current error, 20 mismatch samples at tt (schematic) | ≤ 10 % | 7.43 | | | |
+| M1 VDS above VDSAT (own row, schematic) | ≥ 100 mV | 173.8 | 111.2 | 136.4 | 102.7 |
+| Least gain, 20 mismatch samples at ss_hot (own row) | ≥ 18 dB | | 19.12 | | |
+| UWB pulse energy gain after wake-up | ≥ 18 dB | 23.41 | 21.60 | 22.95 | 23.38 |
+| Pulse energy gain in two enable windows | ≥ 18 dB | 23.41 | | | |
+| Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | 0.008 | 0.011 | 0.010 | 0.005 |
+| Noise figure at typical (stretch) | ≤ 4.5 dB | 3.05 | | | |
+| IIP3, two-tone at typical (stretch) | ≥ -12 dBm | -13.89 (missed) | | | |
 
-The whole `make check` took 224 s of wall time on 8 cores (the signoff spec check itself 216 s), and `.ci/run` under 5 minutes with the Python install.
+The RF rows on the schematic alone (`signoff sim signoff/orthoband.toml ac sp noise --schematic`, the same cells with no wire loads) show what the drawn core costs. `doc/layout.md` gives the reasons.
 
-Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench, reset test and OpenROAD flow, the drawn and extracted core, and the planted faults. No row is yet met on an extracted layout, which the specification asks of gain, noise figure, S11 and group delay.
+| Row | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Voltage gain, least (dB) | 23.53 | 21.05 | 22.63 | 23.60 |
+| Noise figure, worst (dB) | 3.01 | 3.89 | 2.53 | 3.52 |
+| S11, worst (dB) | -10.78 | -10.36 | -11.26 | -10.78 |
+| Group delay variation (ps) | 16.0 | 25.5 | 24.7 | 11.1 |
+| mu, least | 1.060 | 1.081 | 1.057 | 1.073 |
 
-The first cut uses the Cex branch. With the kit's noise parameters the chapter's equation 38 (A·g3 ≥ b/g2) fails: `make size` reports A = 0.264 at the noise-optimal density, so A·g3 = 0.41 against b/g2 = 0.77. Cs2 therefore stays a fitted series element and DC block, and an 89 fF MIM capacitor from gate to source makes up the ladder's capacitance with M1 at 180 µm. A design-time bench with ideal bias sources (not kept in the project) found that a wider M1 (268 µm) without Cex would give about 0.2 dB less noise figure, and `make size` leans the same way by 0.13 dB. That choice is left for the next revision.
+The extracted core loses about 1.7 to 2.7 dB of gain against the schematic, which leaves 1.31 dB above the limit at ss_hot. The IIP3 stretch row misses by 1.9 dB; the first cut, whose pulse gain at tt was 1.8 dB lower, read -11.67 dBm. mu has the thinnest margin, 1.053 at ss_cold.
+
+CI_TIME
+
+Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench, reset test and OpenROAD flow, and the planted faults that wait for them.
+
+### How the design was sized
+
+- **RF model.** M1, M2 and M3 are written one finger an instance on the kit's RF calibration (`rfmode=1`, `pre_layout=0`), the form that the extraction gives them. M4 stays on the low-frequency calibration, one finger an instance, because its RF model stalls the start-up transient near zero supply; at ss_hot on the schematic that reads 0.25 dB more gain than `rfmode=1` on M4 (`doc/notes/signal-m4-rf-stall.md`).
+- **M1 width.** `make sweep` steps M1 at fixed current and re-fits the input network at each width, with and without Cex (`doc/sweep.md`). M1 has 108 fingers of 2.5 µm (270 µm, 5.5 mA). Cs2 is the fitted series capacitor, 4.6 pF; the fit for the least noise figure drives it toward a DC block. Cex is gone.
+- **Passives.** LP1, CP1, Lg, Ls and L3 lie outside the drawn core, and were re-fitted against the extracted core with `signoff extract`.
+- **Headroom.** M2 is 81 fingers wide with a low VGS, vcas comes from a diode branch that carries 16 to 106 µA over the corners, and the op bench prints every cascode's margin (`doc/notes/bias-headroom-at-ss.md`).
+- **Wake.** The headers turn on through resistor-ramped gates, so the supply current peaks at 1.17 times its final value at most, and rdy rises only after the current and gain have settled within the wake limits.
 
 ## Using it
 
@@ -62,7 +86,7 @@ To run the tests and the whole sign-off, as CI does:
 bash .ci/run
 ```
 
-It installs the Python packages into `build/venv` and calls `make check`, which maps the sequencer, runs the extractor tests and the sequencer's Icarus benches, and then `signoff run signoff/orthoband.toml`.
+It installs the Python packages into `build/venv` and calls `make check`, which maps the sequencer, runs the extractor tests and the sequencer's Icarus benches, draws the core, signs off the drawn core alone (`signoff run signoff/lna_core.toml`: DRC, LVS, extraction, one gain row and a planted layout fault) and then the whole macro (`signoff run signoff/orthoband.toml`).
 
 | Target | What it does |
 |---|---|

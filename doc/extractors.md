@@ -11,7 +11,7 @@ Every deck writes one file with `set wr_singlescale`, so the scale is written on
 | `ac` | `ac.txt` | frequency, h (complex) | `gain_min_db`, `gd_var_ps` |
 | `sp` | `sp.txt` | frequency, S11, S21, S12, S22 (complex) | `s11_max_db`, `mu_min` |
 | `noise` | `noise.txt` | frequency, inoise | `nf_max_db` |
-| `wake` | `wake.txt` | time, idd, vout | `idd_error_pct`, `gain_error_db` |
+| `wake` | `wake.txt` | time, idd, vout, ia, vdda, rdy, pre, tone, ready, vb1, g1 | `idd_error_pct`, `gain_error_db`, `idd_error_rdy_pct`, `gain_error_rdy_db`, `droop_mv`, `peak_ratio` |
 | `pulse` | `pulse.txt` | time, vout, vin_half | `gain_db` |
 | `duty` | `duty.txt` | time, vout, vin_half | `gain_db`, the lower of its two windows |
 | `twotone` | `twotone.txt` | time, vout, emf | `iip3_dbm` |
@@ -31,12 +31,46 @@ The band is 6.5 to 9.5 GHz for gain, S11, noise figure and group delay. mu is ta
 | `group_delay(freq, h)` | −d(unwrapped phase)/dω in seconds |
 | `group_delay_variation_ps(freq, h, band)` | maximum minus minimum group delay in ps |
 | `wake_errors(time, supply_current, vout, t_check, t_final, f_tone, window)` | supply current error in % and tone gain error in dB, both as magnitudes |
+| `rise_time(time, values, level, after)` | time of the first rise through `level` after `after`, interpolated |
+| `droop(time, values, span, settled_window)` | settled mean less the least value over the span, and its time |
+| `peak_ratio(time, values, span, settled_window)` | greatest value over the span against the settled mean, and its time |
+| `gate_covers(time, gate, start, stop)` | nothing; fails unless the gate stays above one half from start to stop |
 | `pulse_gain_db(time, v_out, v_in_half, window_out, window_in)` | 10·log10 of the output over the input pulse energy |
 | `iip3_dbm(time, v_out, emf, f_low, f_high, window)` | input intercept in dBm from the lower of the two third-order products, and its side |
 
 ngspice's `inoise_spectrum` includes the source resistor's noise at the simulation temperature. The noise factor is defined for a source at 290 K, so `noise_figure_db` replaces 4kTR by 4k·290·R. At 85 C this reads 0.37 dB above the plain ratio of inoise² to 4kTR for a 30 ohm series resistor behind 50 ohm, as `tests/test_noise.py` and `tests/test_ngspice_cases.py` check.
 
-The wake-up errors average the supply current over the window that ends at each time. The tone amplitude is a single-bin DFT at 8 GHz over the whole tone cycles that fit in that window, taken on a uniform resampling of the record, so the output's bias level drops out. The pulse post script removes the output's bias level, the mean over a quiet window before each pulse, before it integrates.
+The pulse post script removes the output's bias level, the mean over a quiet window before each pulse, before it integrates.
+
+## Wake-up figures
+
+The wake bench feeds vdda through a model of the supply wiring: 1 nH with 503 ohm across it (a Q of 10 at 8 GHz) and 0.1 ohm in series. Its file holds these columns after the time:
+
+| Column | What the deck writes |
+|---|---|
+| `idd` | current out of vdda and vddd together, positive |
+| `vout` | the output |
+| `ia` | current through the supply wire into the macro's vdda |
+| `vdda` | vdda at the macro, after the wire |
+| `rdy`, `pre` | rdy and the precharge signal over vddd, so 0 to 1 |
+| `tone` | the gate of the 8 GHz bursts, 1 while a burst is on |
+| `ready` | the clock edge on which rdy should rise, a constant that the deck computes from the clock period and tpre |
+| `vb1`, `g1` | the bias nodes of M1, for the plot |
+
+| Figure | How it is measured |
+|---|---|
+| `idd_error_pct`, `gain_error_db` | supply current and 8 GHz gain over 108 to 110 ns against 248 to 250 ns |
+| `idd_error_rdy_pct`, `gain_error_rdy_db` | the same over the 2 ns that start at rdy's rise |
+| `droop_mv` | vdda's mean over 248 to 250 ns less its least value from the enable edge (10 ns) to 250 ns |
+| `peak_ratio` | the greatest wire current from 10 ns to 250 ns against its mean over 248 to 250 ns |
+
+The errors average the supply current over each window. The tone amplitude is a single-bin DFT at 8 GHz over the whole tone cycles that fit in the window, taken on a uniform resampling of the record, so the output's bias level drops out.
+
+rdy's rise is found in the record, not assumed. The deck places a burst from 1 ns before to 3.5 ns after the clock edge on which rdy should rise, and the post script fails unless the burst covers 1 ns before rdy's rise through the end of its 2 ns window. It prints where rdy rose and how far after its clock edge. The droop and the peak are taken on the simulator's own points, so a narrower spike than the time step would be missed; the deck's largest step is 200 ps and ngspice shortens it around each edge.
+
+## Wake-up plot
+
+`make wake-plot` runs the wake bench at ss_cold with tpre 1 through `signoff sim` and then `python -m orthoband.plot_wake`, which draws the wire current, vdda at the macro, vb1 and g1 against their final values (dashed), with pre's fall and rdy's rise marked, into `doc/wake_ss_cold.png`. It needs matplotlib from `requirements.txt`. `WAKE_CONFIG` names the configuration to simulate with and `WAKE_RUN` its run folder under `build/signoff/`; the script also takes a folder that holds `wake.txt` itself.
 
 ## Tests
 

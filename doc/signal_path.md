@@ -1,50 +1,48 @@
 # Signal path
 
-The signal path runs from the 50 ohm port through the bond wire, the fitted second-order ladder and the stage-1 cascode into the stage-2 common-source stage and the detector's input pair. The values below are in `cells/lna_passives.spice`, `cells/lna_stage1.spice` and `cells/lna_stage2.spice`. The values were fitted on a design-time bench in which vdd1 and vdd2 are ideal sources 30 mV under the supply, vb1 and vbp are ideal voltages found at each corner for 5.5 mA and 2.8 mA (what the mirrors do), and vcas sits at vdd1. That bench is not kept in the project, and its figures below are marked as such. The signoff figures of the whole macro, with its own bias, headers and sequencer, are in the README.
+The signal path runs from the 50 ohm port through the bond wire, the fitted second-order ladder and the stage-1 cascode into the stage-2 common-source stage and the detector's input pair. The values below are in `cells/lna_passives.spice`, `cells/lna_stage1.spice` and `cells/lna_stage2.spice`. The signoff figures of the whole macro are in the README.
+
+## How the devices are written
+
+M1, M2 and M3 are written one finger an instance on the kit's RF calibration, `rfmode=1` with `pre_layout=0`, which is the form that signoff's extraction gives the drawn core. The model adds its gate resistance offset once per instance, so a multi-finger instance or the model's own pre-layout charge estimate would read several dB less gain than the drawn core gives (`notes/signal-rf-model-forms.md`). M4 is written the same way on `rfmode=0`, because its RF model stalls the start-up transient near zero supply (`notes/signal-m4-rf-stall.md`). No instance carries m=.
 
 ## Values
 
 | Element | Value | Reason |
 |---|---|---|
-| LP1 | 1.36 nH, 6.84 ohm | fitted shunt branch, resonant at 7.4 GHz with CP1 and the pad |
-| CP1 | 0.28 pF (13.6 µm square) | tunes the shunt branch near f0 = 7.75 GHz |
-| Lg | 0.74 nH, 3.72 ohm | series branch |
-| Ls | 0.46 nH, 2.31 ohm | sets R_IN = gm1·Ls/(Cgs1 + Cex), 44 to 48 ohm over the band |
-| Cs2 | 5.0 pF (57.7 µm square) | fitted series element and DC block |
-| Cex | 89 fF (7.65 µm square) | makes up the series capacitance with M1 at its noise-optimal width |
-| Rb1 | 2 kohm (rppd 0.5 µm by 3.6 µm) | lets g1 settle by 100 ns after a one-cycle precharge, at 0.14 dB of noise figure |
-| M1 | 180 µm, 72 fingers of 2.5 µm, L 0.13 µm | Ropt of 33 ohm in the cascode at 7.75 GHz |
-| M2 | 120 µm, 48 fingers of 2.5 µm | keeps M1 saturated at 1.05 V with vcas at vdd1 |
+| LP1 | 1.732 nH, 8.71 ohm | fitted shunt branch, with the bond wire and the pad in the network |
+| CP1 | 90 fF (7.37 µm square) | trims the shunt branch with the 60 fF pad |
+| Lg | 0.205 nH, 1.03 ohm | series branch; the bond wire carries most of the series inductance |
+| Ls | 0.305 nH, 1.53 ohm | sets R_IN = gm1·Ls/Cgs1 for the match |
+| Cs2 | 4.6 pF (55.1 µm square) | the fitted series capacitor; the fit for least noise drives it toward a DC block |
+| Rb1 | 2 kohm (rppd 0.5 µm by 3.6 µm) | g1 follows vb1 by rdy after a one-cycle precharge with 4.6 pF on g1 |
+| M1 | 270 µm, 108 fingers of 2.5 µm, L 0.13 µm | 5.5 mA at 20 µA/µm; the least noise figure of the width sweep |
+| M2 | 202.5 µm, 81 fingers of 2.5 µm | low VGS, so M1 keeps 100 mV above saturation at ss |
 | vcas decoupling | 2 pF (36.5 µm square) | RF ground for the cascode gate |
-| L3 | 1.86 nH, 9.35 ohm | resonates with C3 at 9.8 GHz, Q3 of 1.5 |
-| Cc | 1.25 pF (28.8 µm square) | coupling into g3 |
+| L3 | 1.35 nH, 6.79 ohm | resonates with the d2 capacitance near 9.5 GHz, so its peak offsets stage 2's roll-off |
+| Cc | 1.45 pF (30.9 µm square) | coupling into g3, fitted with L3 and Rfb |
 | M3 | 80 µm, 32 fingers of 2.5 µm | 2.8 mA at 35 µA/µm |
-| M4 | PMOS 100 µm, 40 fingers of 2.5 µm, L 0.13 µm | stays saturated at 1.05 V and ss |
-| Rfb | 0.81 kohm (rppd 2 µm by 6 µm) | sets vout to VGS3 and keeps mu above 1 |
+| M4 | PMOS 75 µm, 30 fingers of 2.5 µm, L 0.13 µm | 117 mV above saturation at ss_hot, with less drain capacitance on vout |
+| Rfb | about 2.3 kohm (rppd 2 µm by 17.4 µm) | high enough to spare the tank, low enough to hold mu above 1 |
 
-Every inductor carries 2π·8 GHz·L/10 in series. Junction areas and perimeters follow the fingers, with sources on the outside and 0.3 µm of diffusion per region.
+Every inductor carries 2π·8 GHz·L/10 in series. Junction areas and perimeters follow the fingers.
 
-## Bias the blocks must supply
+The ladder, the stage-1 tank and stage 2 were first fitted on the schematic with estimated plate and route loads on g1, s1, d2, g3 and vout. Once the core was drawn, LP1, CP1, Lg, Ls and L3, which lie outside it, were fitted again against the extracted core from `signoff extract`; that fit found no values better than those above.
 
-| Node | tt | ss_hot | ss_cold | ff_hot | DC gate current |
-|---|---|---|---|---|---|
-| vb1 (M1 at 5.5 mA) | 0.659 V | 0.703 V | 0.753 V | 0.562 V | under 0.2 nA |
-| vcas | vdd1 (1.17 V) | 1.05 V | 1.05 V | 1.29 V | under 0.3 nA |
-| vbp (M4 at 2.8 mA) | 0.465 V | 0.274 V | 0.236 V | 0.698 V | under 0.4 nA |
-| vout (set by Rfb) | 0.647 V | 0.678 V | 0.727 V | 0.567 V | |
+## M1's width and Cex
 
-vcas must not fall below 1.0 V at ss, or M1 leaves saturation (see `notes/signal-ss-headroom.md`).
+The chapter "Design of CMOS UWB LNA" (Gaubert, Battista, Fourquin, Bourdel, section 4.2) lets M1 sit at its noise-optimal width when its equation 38 holds, and adds a gate-source capacitor Cex when it does not. With the kit's noise parameters the equation fails (`notes/size-equation-38.md`). The first cut therefore took Cex and M1 at 180 µm.
 
-## Equation 38 and Cex
+`make sweep` (`sweep.md`) settles the choice by simulation instead: it steps M1 at fixed current, re-fits the input network at each width with and without Cex, and simulates the noise figure and gain at tt and ss_hot. M1 now has 108 fingers and no Cex. Cs2 stays the fitted series element, and the fit drives it to 4 to 7 pF, where it acts mostly as a DC block.
 
-The 0.2 dB ladder for 6 to 10 GHz (g1 = 1.0379, g2 = 0.6746, g3 = 1.5386, b = 0.5164) wants R_IN = 32.5 ohm and a series capacitance of 315 fF. With the drain of a 180 µm M1 held at a fixed voltage the kit gives A = 0.27 at 7.75 GHz and 29 µA/µm. In the cascode with M2, Re(Zopt) rises to 32.8 ohm, so A = 0.36 on Cgg (227 fF) or 0.47 on the measured input capacitance (292 fF). A·g3 is 0.41, 0.56 or 0.72 against b/g2 = 0.766, so equation 38 of the chapter "Design of CMOS UWB LNA" (Gaubert, Battista, Fourquin, Bourdel, section 4.2) fails in every reading. The cells therefore take the Cex branch, with M1 at the width whose Ropt equals 32.5 ohm (180 µm).
+## Bias the blocks supply
 
-The noise figures of the three choices come from the design-time bench with Rb1 of 9.8 kohm.
+Figures from the op bench on the schematic (`signoff run`, every corner).
 
-| Choice | M1 | Cex | Noise figure, tt | Noise figure, ss_hot |
+| Node | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Cex branch (in the cells) | 180 µm | 89 fF | 2.64 dB | 2.87 dB |
-| Cs2 alone, refitted | 180 µm | none | 2.82 dB | 2.97 dB |
-| Cs2 alone, width fitted | 268 µm | none | 2.42 dB | 2.60 dB |
-
-Note that the bond wire lowers the series capacitance that the fitted network needs to about 240 fF, and that the widest M1 without Cex gives the lowest noise figure on this bench. Its other figures are close to the Cex branch (least gain 21.76 dB, S11 −15.3 dB, group delay variation 6.8 ps, mu 1.19 at tt). The fitted Cex settles near the smallest cap_cmim.
+| vb1 | 0.617 V | 0.640 V | 0.696 V | 0.542 V |
+| vcas | 1.028 V | 0.986 V | 1.041 V | 0.885 V |
+| vdd1 | 1.181 V | 1.056 V | 1.058 V | 1.305 V |
+| M1 current | 5.55 mA | 5.03 mA | 5.09 mA | 5.91 mA |
+| M1 VDS above VDSAT | 174 mV | 111 mV | 136 mV | 103 mV |
