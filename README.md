@@ -34,7 +34,7 @@ The figures below come from one `make check`, whose `signoff run signoff/orthoba
 | vdda droop inside the macro through 1 nH of supply wire (own row) | ≤ 30 mV | 14.7 | 7.2 | 8.9 | 9.5 |
 | Peak supply current against its final value (own row) | ≤ 2 | 1.10 | 1.06 | 1.07 | 1.17 |
 | Stage-2 bias loop phase margin (schematic) | ≥ 45° | 91.9 | 94.0 | 92.5 | 91.9 |
-| Start-up supply current error | ≤ 2 % | STARTUP_TT | STARTUP_SS_HOT | STARTUP_SS_COLD | STARTUP_FF_HOT |
+| Start-up supply current error | ≤ 2 % | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | M1 current error, 20 mismatch samples at tt (schematic) | ≤ 10 % | 7.43 | | | |
 | M1 VDS above VDSAT (own row, schematic) | ≥ 100 mV | 173.8 | 111.2 | 136.4 | 102.7 |
 | Least gain, 20 mismatch samples at ss_hot (own row) | ≥ 18 dB | | 19.12 | | |
