@@ -1,6 +1,9 @@
 * Two enable windows with a pulse in each
 .include macro.spice
 
+* KLU: the extracted core's transient runs faster than on Sparse, with the same figures
+.option klu
+
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

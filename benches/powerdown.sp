@@ -1,6 +1,9 @@
 * Power-down current with the clock running
 .include macro.spice
 
+* KLU: the extracted core's transient runs faster than on Sparse, with the same figures
+.option klu
+
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,6 +1,9 @@
 * One UWB pulse after wake-up
 .include macro.spice
 
+* KLU: the extracted core's transient runs faster than on Sparse, with the same figures
+.option klu
+
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -4,6 +4,9 @@
 .include detector.spice
 .include reference.spice
 
+* KLU: the extracted core's sweeps run many times faster than on Sparse
+.option klu
+
 * supplies
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}

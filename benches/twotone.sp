@@ -4,6 +4,9 @@
 .include detector.spice
 .include reference.spice
 
+* KLU: the extracted core's transient runs faster than on Sparse, with the same figures
+.option klu
+
 * supplies
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}

@@ -1,6 +1,9 @@
 * Wake-up settling through the supply wire, at 100 ns and at rdy's rise
 .include macro.spice
 
+* KLU: the extracted core's transient runs faster than on Sparse, with the same figures
+.option klu
+
 * vdda through the supply wiring that the receiver shares, vddd ideal
 vsupply supply 0 {vdd}
 lwire supply wire 1n
