@@ -10,6 +10,10 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
+# The project's Python environment comes first on PATH, for the scripts and signoff's post scripts
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: tables size logic sim crossings sweep test check layout wake-plot $(addprefix crossing-,$(CROSSINGS))
 
 # Device tables and input network fit
@@ -32,8 +36,14 @@ build/logic/lna_seq.spice: rtl/lna_seq.sv logic/lna_seq.tcl logic/netlist_to_spi
 layout:
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds
 
+# Python environment, made on first use
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # One corner, bench by bench
-sim: logic layout
+sim: $(VENV)/installed logic layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \

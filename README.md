@@ -16,7 +16,7 @@ The input match is a second-order Chebyshev LC ladder in which M1's gate-source 
 
 ## Results
 
-The figures below come from one `make check`, whose `signoff run signoff/orthoband.toml` simulates the drawn core (lna_core) from its extraction, with the lumped inductors, the package and the sequencer's kit cells around it. signoff's own table marks each row "met on the schematic", because the lumped passives and the sequencer's cells have no layout; the core inside those runs is the extracted one. The loop, mirror and op benches open the circuit inside the core or probe its devices, so they run on the schematic. Each figure is the worst over the corners that the row names. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs).
+The figures below come from the `make check` of one `.ci/run` on a clean clone, whose `signoff run signoff/orthoband.toml` simulates the drawn core (lna_core) from its extraction, with the lumped inductors, the package and the sequencer's kit cells around it. signoff's own table marks each row "met on the schematic", because the lumped passives and the sequencer's cells have no layout; the core inside those runs is the extracted one. The loop, mirror and op benches open the circuit inside the core or probe its devices, so they run on the schematic. Each figure is the worst over the corners that the row names. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The figures below come from one `make check`, whose `signoff run signoff/orthoba
 | Supply power, enabled | ≤ 12 mW | 10.97 | | | |
 | Power-down current, clk running | ≤ 10 µA | | | | 3.46 |
 | Wake-up supply current error at 100 ns, tpre 1 and 4 cycles | ≤ 2 % | 0.008 | 0.158 | 0.174 | 0.022 |
-| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.002 | 0.007 | 0.007 | 0.003 |
+| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.002 | 0.007 | 0.007 | 0.001 |
 | Supply current error after rdy rises, tpre 1 and 4 (own row) | ≤ 2 % | 0.118 | 0.936 | 1.083 | 0.116 |
-| 8 GHz gain error after rdy rises, tpre 1 and 4 (own row) | ≤ 1 dB | 0.004 | 0.051 | 0.054 | 0.008 |
+| 8 GHz gain error after rdy rises, tpre 1 and 4 (own row) | ≤ 1 dB | 0.006 | 0.051 | 0.054 | 0.007 |
 | vdda droop inside the macro through 1 nH of supply wire (own row) | ≤ 30 mV | 14.7 | 7.2 | 8.9 | 9.5 |
 | Peak supply current against its final value (own row) | ≤ 2 | 1.10 | 1.06 | 1.07 | 1.17 |
 | Stage-2 bias loop phase margin (schematic) | ≥ 45° | 91.9 | 94.0 | 92.5 | 91.9 |
@@ -56,7 +56,7 @@ The RF rows on the schematic alone (`signoff sim signoff/orthoband.toml ac sp no
 
 The extracted core loses about 1.7 to 2.7 dB of gain against the schematic, which leaves 1.31 dB above the limit at ss_hot. The IIP3 stretch row misses by 1.9 dB; the first cut, whose pulse gain at tt was 1.8 dB lower, read -11.67 dBm. mu has the thinnest margin, 1.053 at ss_cold.
 
-CI_TIME
+`.ci/run` on a clean clone with an empty HOME took 1042 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver, which cut that time from 1735 s.
 
 Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench, reset test and OpenROAD flow, and the planted faults that wait for them.
 
@@ -78,7 +78,7 @@ To simulate every bench at typical and print its figures and rows:
 make sim
 ```
 
-Add `CORNER=ss_hot` (or `ss_cold`, `ff_hot`) for another corner and `BENCHES="ac noise"` for a subset.
+Add `CORNER=ss_hot` (or `ss_cold`, `ff_hot`) for another corner and `BENCHES="ac noise"` for a subset. On a fresh clone it first makes the Python environment in `build/venv` from `requirements.txt`; every make target puts that environment first on PATH.
 
 To run the tests and the whole sign-off, as CI does:
 
