@@ -4,7 +4,7 @@
 * ladder shunt branch
 llp1 rfin lp1_q 1.732n                   $ fitted with M1 at 108 fingers, the bond wire and the pad in the network
 rlp1 lp1_q vss 8.706                    $ Q of 10 at 8 GHz
-xcp1 rfin vss cap_cmim w=7.37u l=7.37u  $ 90 fF, trims the shunt branch with the pad
+xcp1 rfin vss cap_cmim w=7.37u l=7.37u  $ 83 fF, trims the shunt branch with the pad
 cpad rfin vss 60f                       $ pad model
 
 * ladder series branch

@@ -58,7 +58,7 @@ The extracted core loses about 1.7 to 2.7 dB of gain against the schematic, whic
 
 `.ci/run` on a clean clone with an empty HOME took 1042 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver, which cut that time from 1735 s.
 
-Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench, reset test and OpenROAD flow, and the planted faults that wait for them.
+Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench and reset test, and the planted faults that wait for them. The sequencer's OpenROAD flow runs in signoff as the `flow` bench.
 
 ### How the design was sized
 
@@ -96,6 +96,7 @@ It installs the Python packages into `build/venv` and calls `make check`, which 
 | `make sim CORNER=tt` | runs the benches at one corner through `signoff sim` |
 | `make test` | pytest on the extractors and sizing, and the RTL and gate-level Icarus benches |
 | `make check` | `make test`, then the whole sign-off |
+| `flow/run.sh` | takes the sequencer through the kit's OpenROAD flow and prints its slack and route violations (`doc/flow.md`); signoff runs it as the `flow` bench |
 
 ## Ports
 

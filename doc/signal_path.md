@@ -11,7 +11,7 @@ M1, M2 and M3 are written one finger an instance on the kit's RF calibration, `r
 | Element | Value | Reason |
 |---|---|---|
 | LP1 | 1.732 nH, 8.71 ohm | fitted shunt branch, with the bond wire and the pad in the network |
-| CP1 | 90 fF (7.37 µm square) | trims the shunt branch with the 60 fF pad |
+| CP1 | 83 fF (7.37 µm square) | trims the shunt branch with the 60 fF pad |
 | Lg | 0.205 nH, 1.03 ohm | series branch; the bond wire carries most of the series inductance |
 | Ls | 0.305 nH, 1.53 ohm | sets R_IN = gm1·Ls/Cgs1 for the match |
 | Cs2 | 4.6 pF (55.1 µm square) | the fitted series capacitor; the fit for least noise drives it toward a DC block |
