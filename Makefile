@@ -83,9 +83,9 @@ wake-plot: logic layout
 # Extractor tests and the sequencer's RTL and gate benches
 test: logic
 	$(PYTHON) -m pytest -q tests
-	iverilog -g2012 -Wall -o build/logic/lna_seq_tb.vvp rtl/lna_seq.sv rtl/lna_seq_tb.sv
+	iverilog -g2012 -Wall -o build/logic/lna_seq_tb.vvp rtl/lna_seq.sv rtl/lna_settle_model.sv rtl/lna_seq_tb.sv
 	vvp -n build/logic/lna_seq_tb.vvp
-	iverilog -g2012 -DKIT_CELLS -o build/logic/lna_seq_gates.vvp rtl/lna_seq_tb.sv build/logic/lna_seq.v \
+	iverilog -g2012 -DKIT_CELLS -o build/logic/lna_seq_gates.vvp rtl/lna_settle_model.sv rtl/lna_seq_tb.sv build/logic/lna_seq.v \
 		$(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 	vvp -n build/logic/lna_seq_gates.vvp
 

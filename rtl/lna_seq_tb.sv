@@ -35,14 +35,17 @@ module lna_seq_tb;
   wire        pwr_n;
   wire        pre;
   wire        rdy;
+  wire        settled;
 
   int checks = 0;
   int failures = 0;
   int reset_unknowns = 0;
 
   real launch_time;
-  real pwr_n_fall, pwr_n_rise, pre_rise, pre_fall, rdy_rise, rdy_fall;
+  real pwr_n_fall, pwr_n_rise, pre_rise, pre_fall, rdy_rise, rdy_fall, settled_rise;
   int  pre_rises, rdy_rises, gated_edges;
+  int  rdy_edges = 0;
+  int  early_rdy_edges = 0;
 
   lna_seq dut (
     .clk   (clk),
@@ -52,6 +55,13 @@ module lna_seq_tb;
     .pwr_n (pwr_n),
     .pre   (pre),
     .rdy   (rdy)
+  );
+
+  // Amplifier settling as the slowest corner showed it
+  lna_settle_model amplifier (
+    .pwr_n   (pwr_n),
+    .pre     (pre),
+    .settled (settled)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
@@ -67,7 +77,13 @@ module lna_seq_tb;
   always @(posedge rdy) begin
     rdy_rise = $realtime;
     rdy_rises++;
+    rdy_edges++;
+    if (settled !== 1'b1) begin
+      early_rdy_edges++;
+      $display("  rdy rose at %0.3f ns before the amplifier settled", $realtime);
+    end
   end
+  always @(posedge settled) settled_rise = $realtime;
   always @(negedge rdy) rdy_fall = $realtime;
   always @(posedge dut.gclk) gated_edges++;
 
@@ -78,6 +94,7 @@ module lna_seq_tb;
     pre_fall = -1.0;
     rdy_rise = -1.0;
     rdy_fall = -1.0;
+    settled_rise = -1.0;
     pre_rises = 0;
     rdy_rises = 0;
   endtask
@@ -114,6 +131,39 @@ module lna_seq_tb;
     end
   endtask
 
+  // Sample the outputs at every edge and count unknown values
+  task automatic check_known_for(input string what, input int cycles);
+    int unknown;
+    unknown = 0;
+    repeat (cycles) begin
+      @(posedge clk);
+      #(LAUNCH);
+      if ((^{pwr_n, pre, rdy}) === 1'bx) unknown++;
+    end
+    checks++;
+    if (unknown != 0) begin
+      failures++;
+      reset_unknowns += unknown;
+      $display("  %-58s FAIL (%0d of %0d edges)", what, unknown, cycles);
+    end else begin
+      $display("  %-58s pass", what);
+    end
+  endtask
+
+  // rdy must not rise before the amplifier model has settled
+  task automatic check_settled(input string what);
+    checks++;
+    if (rdy_rise < 0.0 || settled_rise < 0.0 || rdy_rise < settled_rise) begin
+      failures++;
+      if (settled_rise < 0.0)
+        $display("  %-40s not settled by rdy             FAIL", what);
+      else
+        $display("  %-40s %8.3f ns margin             FAIL", what, rdy_rise - settled_rise);
+    end else begin
+      $display("  %-40s %8.3f ns margin             pass", what, rdy_rise - settled_rise);
+    end
+  endtask
+
   task automatic check_off(input string what);
     check(what, pwr_n === 1'b1 && pre === 1'b0 && rdy === 1'b0);
   endtask
@@ -145,6 +195,7 @@ module lna_seq_tb;
     check_edge("pre rises", pre_rise, 1);
     check_edge("pre falls", pre_fall, 1 + cycles);
     check_edge("rdy rises", rdy_rise, 1 + cycles + SETTLE_CYCLES);
+    check_settled("rdy rises after the amplifier settles");
     check("one precharge pulse and one rdy edge", pre_rises == 1 && rdy_rises == 1);
 
     reception_edges = gated_edges;
@@ -162,6 +213,35 @@ module lna_seq_tb;
     reception_edges = gated_edges;
     wait_cycles(20);
     check("clock stopped in power-down", gated_edges == reception_edges);
+  endtask
+
+  // Reset part-way through a wake-up, then run the whole sequence from release
+  task automatic reset_at_code(input logic [1:0] code);
+    int cycles;
+    cycles = code + 1;
+    $display("reset at tpre code %b", code);
+    tpre = code;
+    launch_en(1'b1);
+    wait_cycles(2);
+    #(1.3);
+    rst_n = 1'b0;
+    #(0.1);
+    check_known("outputs known as reset falls");
+    check_off("reset clears every output at once");
+    repeat (2) @(posedge clk);
+    #(1.0);
+    check_known("outputs known after two edges in reset");
+    @(negedge clk);
+    rst_n = 1'b1;
+    launch_time = $realtime - PERIOD / 2.0;
+    clear_record();
+    check_known_for("outputs known at every edge after release", cycles + SETTLE_CYCLES + 2);
+    check_edge("pre falls after release", pre_fall, 1 + cycles);
+    check_edge("rdy rises after release", rdy_rise, 1 + cycles + SETTLE_CYCLES);
+    check_settled("rdy rises after the amplifier settles");
+    launch_en(1'b0);
+    wait_cycles(2);
+    check_off("all outputs off after en falls");
   endtask
 
   initial begin
@@ -205,6 +285,11 @@ module lna_seq_tb;
     rst_n = 1'b1;
     wait_cycles(4);
     check_off("outputs stay off with en low after release");
+
+    // Reset at every tpre code
+    for (int code = 0; code < 4; code++) begin
+      reset_at_code(code[1:0]);
+    end
 
     // Timing table for every tpre code
     for (int code = 0; code < 4; code++) begin
@@ -274,6 +359,8 @@ module lna_seq_tb;
     launch_en(1'b0);
     wait_cycles(2);
     check_known("outputs known at the end");
+    check($sformatf("rdy never rose before the amplifier settled (%0d edges)", rdy_edges),
+          early_rdy_edges == 0 && rdy_edges > 0);
 
     $display("checks = %0d", checks);
     $display("reset_unknowns = %0d", reset_unknowns);

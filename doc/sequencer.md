@@ -44,14 +44,37 @@ The Liberty marks `sg13g2_lgcp_1` as dont_use. Yosys keeps the instance because 
 
 The Icarus bench `rtl/lna_seq_tb.sv` checks the timing table for all four codes, `en` falling during precharge and during settling, `en` rising again one cycle after it fell, a shortened code during precharge, the stopped clock, and unknown outputs during and after reset. It prints one line per check and ends with `bench_failures` and `reset_unknowns`. It exits non-zero when a check fails. With `-DKIT_CELLS` the same bench runs the mapped netlist `build/logic/lna_seq.v` on the kit's Verilog cell models.
 
+### Logic bench
+
+`logic/run_bench.sh` runs `rtl/lna_seq_tb.sv` in Icarus twice: on the RTL, and on the gate netlist `build/logic/lna_seq.v` with the kit's Verilog cell models. Run `make logic` first; the script stops if the netlist is older than the RTL or the synthesis script. It prints progress and each failed check, then two figures summed over both runs, which the signoff bench `logic` judges:
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| `bench_failures` | failed checks | 0 |
+| `reset_unknowns` | unknown outputs sampled after reset | 0 |
+
+A failed compilation, a crashed or unfinished run, or a missing figure ends the script with a non-zero exit. Failed checks show in the figure instead. Logs go to `$SIGNOFF_DIR`, or to `build/logic/bench` when you run the script yourself.
+
+The bench puts the sequencer around `rtl/lna_settle_model.sv`, whose `settled` output rises once the amplifier is as settled as the ss_cold wake run (tpre code 00, extracted core) showed it at `rdy`:
+
+| Condition | Time | From that run |
+|---|---|---|
+| `pwr_n` low | 63.55 ns | rdy at 82.5 ns less pre's rise at 18.95 ns, which stands in for `pwr_n`'s fall |
+| `pre` high | 7.95 ns | pre high for 0.992 cycles |
+| `pre` low | 55.6 ns | rdy at 82.5 ns less pre's fall at 26.9 ns |
+
+At rdy in that run, the supply current error was 1.08 % (limit 2 %) and the 8 GHz gain error 0.054 dB (limit 1 dB). The bench checks every `rdy` edge against the model, and prints a margin of 0.49 ns at each tpre code. If the wake results move, type the new figures into the model. The reset test resets the sequencer part-way through a wake-up at every tpre code. It checks for unknown outputs while reset is held and at every edge after release, then checks the timing that follows.
+
 ## Results
 
 The mapped sequencer has 35 cells (6 `sg13g2_dfrbpq_1`, one `sg13g2_lgcp_1`, 28 gates), 564 um² of cell area and 360 transistors.
 
 | Run | Result |
 |---|---|
-| Icarus, RTL (`make test`) | 72 checks, 0 failures, 0 unknown outputs |
-| Icarus, mapped netlist on kit cell models (`make test`) | 72 checks, 0 failures, 0 unknown outputs |
+| Icarus, RTL (`logic/run_bench.sh`) | 109 checks, 0 failures, 0 unknown outputs |
+| Icarus, mapped netlist on kit cell models (`logic/run_bench.sh`) | 109 checks, 0 failures, 0 unknown outputs |
+
+With the planted fault `tests/faults/sequencer_count.patch` (settling count one cycle short), the bench reports 40 failures, 20 in each run.
 
 The sequencer also acts as transistors in every transient bench of the signoff run. The wake bench measures its edges inside the whole macro, from the en edge, with clk, en and rst_n from kit buffers with 100 ps edges. The times below are from the signoff run of the schematic that the README quotes.
 
