@@ -41,6 +41,11 @@ The figures below come from the `make check` of one `.ci/run` on a clean clone, 
 | UWB pulse energy gain after wake-up | ≥ 18 dB | 23.41 | 21.60 | 22.95 | 23.38 |
 | Pulse energy gain in two enable windows | ≥ 18 dB | 23.41 | | | |
 | Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | 0.008 | 0.011 | 0.010 | 0.005 |
+| Sequencer bench failures, RTL and gate netlist in Icarus (no corner) | 0 | 0 | | | |
+| Unknown sequencer outputs after reset, every tpre code (no corner) | 0 | 0 | | | |
+| Sequencer setup slack, routed, slow and fast Liberty, 5 % derate (no corner) | ≥ 0 ns | 3.81 | | | |
+| Sequencer hold slack, routed, slow and fast Liberty, 5 % derate (no corner) | ≥ 0 ns | 0.12 | | | |
+| Sequencer detailed-route violations (no corner) | 0 | 0 | | | |
 | Noise figure at typical (stretch) | ≤ 4.5 dB | 3.05 | | | |
 | IIP3, two-tone at typical (stretch) | ≥ -12 dBm | -13.89 (missed) | | | |
 
@@ -56,9 +61,9 @@ The RF rows on the schematic alone (`signoff sim signoff/orthoband.toml ac sp no
 
 The extracted core loses about 1.7 to 2.7 dB of gain against the schematic, which leaves 1.31 dB above the limit at ss_hot. The IIP3 stretch row misses by 1.9 dB; the first cut, whose pulse gain at tt was 1.8 dB lower, read -11.67 dBm. mu has the thinnest margin, 1.053 at ss_cold.
 
-`.ci/run` on a clean clone with an empty HOME took 1042 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver, which cut that time from 1735 s.
+`.ci/run` on a clean clone with an empty HOME took 825 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver; before that the same check took 1735 s.
 
-Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the sequencer's signoff bench and reset test, and the planted faults that wait for them. The sequencer's OpenROAD flow runs in signoff as the `flow` bench.
+Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the planted stage-1 sizing slip that waits for it, and the planted precharge slip with its short precharge bench. The sequencer's bench and reset test run in signoff as the `logic` bench (`doc/sequencer.md`), and its OpenROAD flow as the `flow` bench (`doc/flow.md`); the planted off-by-one in its count (`fault_sequencer_count`) is caught by the logic bench.
 
 ### How the design was sized
 
