@@ -14,7 +14,7 @@ export TMPDIR ?= /tmp
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: tables size logic sim crossings sweep test check layout wake-plot $(addprefix crossing-,$(CROSSINGS))
+.PHONY: tables size logic sim crossings sweep test check layout wake-plot datasheet $(addprefix crossing-,$(CROSSINGS))
 
 # Device tables and input network fit
 tables:
@@ -79,6 +79,16 @@ WAKE_RUN ?= build/signoff/wake_plot
 wake-plot: logic layout
 	-signoff sim $(CONFIG) wake --corner ss_cold --at tpre=1 --out $(WAKE_RUN)
 	$(PYTHON) -m orthoband.plot_wake $(WAKE_RUN) doc/wake_ss_cold.png --corner ss_cold --tpre 1
+
+# Datasheet from the last signoff run of the macro (make check), with the RF benches again on the schematic
+# A missing run is made first; the generator stops on any missing record or value.
+DATASHEET_RUN ?= build/signoff/orthoband
+DATASHEET_SCHEMATIC ?= build/signoff/datasheet_schematic
+datasheet: $(VENV)/installed logic layout
+	@test -f $(DATASHEET_RUN)/report.json || { echo "datasheet: no run in $(DATASHEET_RUN), running signoff run $(CONFIG)"; \
+		signoff run $(CONFIG) || echo "datasheet: signoff run ended without a pass; the generator checks its records"; }
+	signoff sim $(CONFIG) ac sp noise --corner tt,ss_hot,ss_cold,ff_hot --schematic --samples 0 --out $(DATASHEET_SCHEMATIC)
+	$(PYTHON) -m orthoband.datasheet $(DATASHEET_RUN) $(DATASHEET_SCHEMATIC) --out doc/datasheet.md --plots doc/datasheet --touchstone build/datasheet
 
 # Extractor tests and the sequencer's RTL and gate benches
 test: logic

@@ -101,6 +101,7 @@ It installs the Python packages into `build/venv` and calls `make check`, which 
 | `make sim CORNER=tt` | runs the benches at one corner through `signoff sim` |
 | `make test` | pytest on the extractors and sizing, and the RTL and gate-level Icarus benches |
 | `make check` | `make test`, then the whole sign-off |
+| `make datasheet` | writes `doc/datasheet.md`, its plots and Touchstone files in `build/datasheet/` from the last `signoff run` (made first if missing) and a schematic run of the RF benches |
 | `flow/run.sh` | takes the sequencer through the kit's OpenROAD flow and prints its slack and route violations (`doc/flow.md`); signoff runs it as the `flow` bench |
 
 ## Ports
