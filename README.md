@@ -40,6 +40,7 @@ The figures below come from the `make check` of one `.ci/run` on a clean clone, 
 | Least gain, 20 mismatch samples at ss_hot (own row) | ≥ 18 dB | | 19.12 | | |
 | UWB pulse energy gain after wake-up | ≥ 18 dB | 23.41 | 21.60 | 22.95 | 23.38 |
 | Pulse energy gain in two enable windows | ≥ 18 dB | 23.41 | | | |
+| vcas drop below vdd1 with the precharge held, as a share of its drop once released (own row, precharge bench) | ≤ 0.5 | 0.201 | 0.233 | 0.224 | 0.157 |
 | Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | 0.008 | 0.011 | 0.010 | 0.005 |
 | Sequencer bench failures, RTL and gate netlist in Icarus (no corner) | 0 | 0 | | | |
 | Unknown sequencer outputs after reset, every tpre code (no corner) | 0 | 0 | | | |
@@ -63,7 +64,7 @@ The extracted core loses about 1.7 to 2.7 dB of gain against the schematic, whic
 
 `.ci/run` on a clean clone with an empty HOME took 825 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver; before that the same check took 1735 s.
 
-Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, the planted stage-1 sizing slip that waits for it, and the planted precharge slip with its short precharge bench. The sequencer's bench and reset test run in signoff as the `logic` bench (`doc/sequencer.md`), and its OpenROAD flow as the `flow` bench (`doc/flow.md`); the planted off-by-one in its count (`fault_sequencer_count`) is caught by the logic bench.
+Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, and the planted stage-1 sizing slip that waits for it. The short precharge bench (`benches/precharge.sp`) solves the core's operating point with the precharge held and released; its planted fault (`fault_precharge`, the vcas bypass on the wrong phase in the schematic and the layout script alike) is caught by its row. The sequencer's bench and reset test run in signoff as the `logic` bench (`doc/sequencer.md`), and its OpenROAD flow as the `flow` bench (`doc/flow.md`); the planted off-by-one in its count (`fault_sequencer_count`) is caught by the logic bench.
 
 ### How the design was sized
 
