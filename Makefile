@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/orthoband.toml
 CORNER ?= tt
 BAND ?= 6e9:10e9
-BENCHES ?= ac sp noise loop mirror power powerdown startup wake pulse duty twotone
+BENCHES ?= ac sp noise op loop mirror precharge power powerdown startup wake pulse duty twotone
 CROSSINGS ?= ss_bcs ff_wcs ff_cold ff_hot_low
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PDK ?= ihp-sg13g2
@@ -51,7 +51,7 @@ sim: $(VENV)/installed logic layout
 
 # Every bench once at the corner crossings, outside CI; a miss is printed and the run goes on.
 # Corners run side by side with make -j4 crossings; each writes build/crossings/CORNER.log.
-CROSSING_BENCHES ?= ac sp noise op loop mirror power powerdown startup wake pulse duty twotone
+CROSSING_BENCHES ?= ac sp noise op loop mirror precharge power powerdown startup wake pulse duty twotone
 CROSSING_SCHEMATIC ?= ac sp noise
 crossings: $(addprefix crossing-,$(CROSSINGS))
 

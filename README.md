@@ -62,7 +62,7 @@ The RF rows on the schematic alone (`signoff sim signoff/orthoband.toml ac sp no
 
 The extracted core loses about 1.7 to 2.7 dB of gain against the schematic, which leaves 1.31 dB above the limit at ss_hot. The IIP3 stretch row misses by 1.9 dB; the first cut, whose pulse gain at tt was 1.8 dB lower, read -11.67 dBm. mu has the thinnest margin, 1.053 at ss_cold.
 
-`.ci/run` on a clean clone with an empty HOME took 825 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver; before that the same check took 1735 s.
+`.ci/run` on a clean clone with an empty HOME took 934 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver; before that the same check took 1735 s.
 
 Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, and the planted stage-1 sizing slip that waits for it. The short precharge bench (`benches/precharge.sp`) solves the core's operating point with the precharge held and released; its planted fault (`fault_precharge`, the vcas bypass on the wrong phase in the schematic and the layout script alike) is caught by its row. The sequencer's bench and reset test run in signoff as the `logic` bench (`doc/sequencer.md`), and its OpenROAD flow as the `flow` bench (`doc/flow.md`); the planted off-by-one in its count (`fault_sequencer_count`) is caught by the logic bench.
 

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The four signoff corners move process, supply, temperature and the passives together. The crossings below pull them apart. Each was run once outside CI with every bench, through `signoff sim benches/crossings.toml BENCH --corner NAME --samples 0` (`make -j4 crossings` runs them all and writes `build/crossings/NAME.log`). `benches/crossings.toml` includes `signoff/orthoband.toml`, so lna_core is simulated from its extraction; the loop, mirror and op benches stay on the schematic, as in signoff. The ac, sp and noise benches were also run with `--schematic`. The wake bench ran at a precharge of one and of four cycles.
+The four signoff corners move process, supply, temperature and the passives together. The crossings below pull them apart. Each was run once outside CI with every bench, through `signoff sim benches/crossings.toml BENCH --corner NAME --samples 0` (`make -j4 crossings` runs them all and writes `build/crossings/NAME.log`). `benches/crossings.toml` includes `signoff/orthoband.toml`, so lna_core is simulated from its extraction; the loop, mirror and op benches stay on the schematic, as in signoff. The ac, sp and noise benches were also run with `--schematic`. The wake bench ran at a precharge of one and of four cycles. The precharge bench, added after the other runs, ran once at the four crossings through `signoff sim benches/crossings.toml precharge --corner ss_bcs,ff_wcs,ff_cold,ff_hot_low --samples 0`.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -32,6 +32,7 @@ The four signoff corners move process, supply, temperature and the passives toge
 | Wake gain error after rdy | ≤ 1 dB | 0.006 | 0.057 | 0.001 | 0.014 |
 | vdda droop inside the macro | ≤ 30 mV | 7.7 | 7.9 | 25.7 | 3.2 |
 | Peak supply current against its final value | ≤ 2 | 1.07 | 1.16 | 1.37 | 1.10 |
+| vcas drop with the precharge held, as a share of its drop once released | ≤ 0.5 | 0.234 | 0.157 | 0.155 | 0.180 |
 | Precharge length against the tpre count | ≤ 0.25 cycles | 0.011 | 0.005 | 0.004 | 0.007 |
 | Pulse energy gain after wake-up | ≥ 18 dB | 21.27 | 23.63 | 24.74 | 22.18 |
 | Pulse energy gain in two enable windows | ≥ 18 dB | 21.27 | 23.63 | 24.74 | 22.18 |

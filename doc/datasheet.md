@@ -100,6 +100,7 @@ Every other row comes from the extracted run `build/signoff/orthoband`. The loop
 | 8 GHz gain error over the 2 ns after rdy rises, against its final value | ≤ 1 dB | 0.00567 | 0.0514 | 0.0543 | 0.00711 | met |
 | M1's drain-source voltage above its saturation voltage, enabled operating point | ≥ 100 mV | 173.8 | 111.2 | 136.4 | 102.7 | met |
 | Least gain over 6.5 to 9.5 GHz under 20 fixed-seed mismatch samples at ss_hot | ≥ 18 dB | — | 19.12 | — | — | met |
+| vcas's drop below vdd1 while the precharge is held, as a share of its drop once released | ≤ 0.5 | 0.201 | 0.233 | 0.224 | 0.157 | met |
 
 Rows from benches that no process, supply or temperature corner bears on have one value each:
 
