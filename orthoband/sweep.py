@@ -18,7 +18,7 @@ import tomllib
 import numpy as np
 from scipy import optimize
 
-from orthoband import extract, ngspice
+from orthoband import extract, ngspice, post
 from orthoband.wrdata import read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -41,13 +41,13 @@ SIGNOFF_RUNS = [("", ["ac", "sp"], "klu"), ("_noise", ["noise"], "")]
 WORKERS = 3
 
 # Fit targets
-BAND = (6.5e9, 9.5e9)
+BAND = post.BAND
 AC_POINTS = 31
 # Each noise point costs about 2 s on the Sparse solver; the noise figure is smooth over the band
 NOISE_POINTS = 7
 S11_MAX_DB = -10.0
 GD_MAX_PS = 35.0
-R_SOURCE = 50.0
+R_SOURCE = post.R_SOURCE
 
 # Element bounds and grids
 L_BOUNDS_NH = (0.05, 2.0)
@@ -67,7 +67,7 @@ SEEDED_SPREAD = 0.08
 RHO_BEGIN = 0.05
 RHO_END = 1e-3
 
-# Starting point from the cells' 72-finger network
+# Starting point scaled from the cells' own network
 INPUT_CAP_FF_PER_UM = 1.6
 LS_WIDTH_EXPONENT = 0.7
 
