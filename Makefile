@@ -14,7 +14,7 @@ export TMPDIR ?= /tmp
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: tables size logic sim crossings sweep test check layout wake-plot datasheet $(addprefix crossing-,$(CROSSINGS))
+.PHONY: tables size logic sim crossings sweep test check layout wake-plot datasheet model $(addprefix crossing-,$(CROSSINGS))
 
 # Device tables and input network fit
 tables:
@@ -23,14 +23,16 @@ tables:
 size: tables
 	$(PYTHON) -m orthoband.size --band $(BAND) --tables build/tables --out build/size.json
 
-# Sequencer as standard cells
+# Sequencer as standard cells, from the flow's final netlist
 logic: build/logic/lna_seq.spice
 
-build/logic/lna_seq.spice: rtl/lna_seq.sv logic/lna_seq.tcl logic/netlist_to_spice.py
+build/logic/lna_seq.spice: rtl/lna_seq.sv $(wildcard flow/*) logic/flow_netlist.tcl logic/netlist_to_spice.py
 	@mkdir -p build/logic
-	yosys -q -l build/logic/yosys.log -c logic/lna_seq.tcl
+	flow/run.sh build/flow/lna_seq
+	yosys -q -l build/logic/yosys.log -c logic/flow_netlist.tcl
 	$(PYTHON) logic/netlist_to_spice.py build/logic/lna_seq.json $(CELLS)/spice/sg13g2_stdcell.spice \
-		build/logic/lna_seq.spice --ports "clk rst_n en tpre1 tpre0 pwr_n pre rdy"
+		build/logic/lna_seq.spice --ports "clk rst_n en tpre1 tpre0 pwr_n pre rdy" \
+		--origin "rtl/lna_seq.sv through the OpenROAD flow"
 
 # Drawn core (lna_core) for DRC, LVS and extraction
 layout:
@@ -80,6 +82,12 @@ wake-plot: logic layout
 	-signoff sim $(CONFIG) wake --corner ss_cold --at tpre=1 --out $(WAKE_RUN)
 	$(PYTHON) -m orthoband.plot_wake $(WAKE_RUN) doc/wake_ss_cold.png --corner ss_cold --tpre 1
 
+# Long records of the Verilog-A model at tt, outside CI: a fresh fit, a pulse train, the pulse
+# against the transistors and a compression sweep; writes build/records/records.md and two plots in doc
+RECORDS ?= build/records
+model: $(VENV)/installed logic layout
+	$(PYTHON) -m orthoband.records --out $(RECORDS)
+
 # Datasheet from the last signoff run of the macro (make check), with the RF benches again on the schematic
 # A missing run is made first; the generator stops on any missing record or value.
 DATASHEET_RUN ?= build/signoff/orthoband
@@ -90,12 +98,13 @@ datasheet: $(VENV)/installed logic layout
 	signoff sim $(CONFIG) ac sp noise --corner tt,ss_hot,ss_cold,ff_hot --schematic --samples 0 --out $(DATASHEET_SCHEMATIC)
 	$(PYTHON) -m orthoband.datasheet $(DATASHEET_RUN) $(DATASHEET_SCHEMATIC) --out doc/datasheet.md --plots doc/datasheet --touchstone build/datasheet
 
-# Extractor tests and the sequencer's RTL and gate benches
+# Extractor tests and the sequencer's RTL and flow netlist benches
 test: logic
 	$(PYTHON) -m pytest -q tests
 	iverilog -g2012 -Wall -o build/logic/lna_seq_tb.vvp rtl/lna_seq.sv rtl/lna_settle_model.sv rtl/lna_seq_tb.sv
 	vvp -n build/logic/lna_seq_tb.vvp
-	iverilog -g2012 -DKIT_CELLS -o build/logic/lna_seq_gates.vvp rtl/lna_settle_model.sv rtl/lna_seq_tb.sv build/logic/lna_seq.v \
+	iverilog -g2012 -DKIT_CELLS -o build/logic/lna_seq_gates.vvp rtl/lna_settle_model.sv rtl/lna_seq_tb.sv \
+		build/flow/lna_seq/results/ihp-sg13g2/lna_seq/base/6_final.v \
 		$(CELLS)/verilog/sg13g2_stdcell.v $(CELLS)/verilog/sg13g2_udp.v
 	vvp -n build/logic/lna_seq_gates.vvp
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer bench on the RTL and the gate netlist
+# Sequencer bench on the RTL and the flow's gate netlist
 
 set -u -o pipefail
 
@@ -7,11 +7,12 @@ set -u -o pipefail
 cd "$(dirname "$0")/.."
 work=${SIGNOFF_DIR:-build/logic/bench}
 cells=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-netlist=build/logic/lna_seq.v
+flow_work=$work/flow
+netlist=$flow_work/results/ihp-sg13g2/lna_seq/base/6_final.v
 
 # Stop with the reason
-# A failed compilation, a run that crashes or stops short, or a missing figure
-# exits non-zero. Failed checks do not: their count is the figure.
+# A failed compilation or flow run, a run that crashes or stops short, or a
+# missing figure exits non-zero. Failed checks do not: their count is the figure.
 stop() {
   echo "run_bench: $*"
   echo "run_bench: $*" >&2
@@ -20,13 +21,9 @@ stop() {
 
 # Inputs
 [ -n "${PDK_ROOT:-}" ] || stop "PDK_ROOT is not set"
-for file in rtl/lna_seq.sv rtl/lna_settle_model.sv rtl/lna_seq_tb.sv \
+for file in rtl/lna_seq.sv rtl/lna_settle_model.sv rtl/lna_seq_tb.sv flow/run.sh \
     "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
   [ -f "$file" ] || stop "missing $file"
-done
-[ -f "$netlist" ] || stop "missing $netlist; run make logic"
-for source in rtl/lna_seq.sv logic/lna_seq.tcl; do
-  [ "$netlist" -nt "$source" ] || stop "$netlist is older than $source; run make logic"
 done
 mkdir -p "$work" || stop "cannot make $work"
 
@@ -74,13 +71,25 @@ run() {
 run rtl -Wall rtl/lna_seq.sv rtl/lna_settle_model.sv rtl/lna_seq_tb.sv
 rtl_checks=$checks rtl_failures=$failures rtl_unknowns=$unknowns
 
-# Gate netlist on the kit's cell models
-run gates -DKIT_CELLS rtl/lna_settle_model.sv rtl/lna_seq_tb.sv "$netlist" \
+# Final netlist from the flow, made in this bench's own folder
+# The flow's figures stay in its log; the flow bench reports them.
+echo "flow: running flow/run.sh in $flow_work"
+flow/run.sh "$flow_work" 2>&1 | tee "$work/flow.log" | grep --line-buffered '^flow: '
+status=${PIPESTATUS[0]}
+if [ "$status" -ne 0 ]; then
+  tail -n 20 "$work/flow.log" | sed 's/^/  /' >&2
+  stop "flow/run.sh failed with status $status, see $work/flow.log"
+fi
+[ -s "$netlist" ] || stop "the flow wrote no $netlist"
+
+# Final netlist on the kit's cell models
+# The flow leaves fillers out of 6_final.v; the kit models have them anyway.
+run flow -DKIT_CELLS rtl/lna_settle_model.sv rtl/lna_seq_tb.sv "$netlist" \
   "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"
 
 # Both runs go through the same sequence
 [ "$checks" -eq "$rtl_checks" ] \
-  || stop "the gate run made $checks checks and the RTL run $rtl_checks"
+  || stop "the flow netlist run made $checks checks and the RTL run $rtl_checks"
 
 echo "bench_failures = $((rtl_failures + failures))"
 echo "reset_unknowns = $((rtl_unknowns + unknowns))"

@@ -82,4 +82,4 @@ The figures below come from one run of `taskset -c 6 flow/run.sh` on this machin
 | `hold_slack_ns` | 0.1234 | ≥ 0 |
 | `route_violations` | 0 | ≤ 0 |
 
-The worst setup path runs from `tpre[0]` to the `count[0]` register at the slow corner; the worst hold path runs from `en` to the `pre` register at the fast corner. The routed sequencer has 56 cells and 818 um² of cell area, 12.9 % of the core: the 39 cells from the flow's synthesis (610 um², 6 `sg13g2_dfrbpq_1` and the `sg13g2_lgcp_1` among them), 7 port buffers, 3 clock buffers and 7 hold delay cells. The flow's synthesis maps the logic differently from `make logic` (35 cells), so its netlist is not the one in `cells/lna_seq.spice`. The router left 12 violations after its first pass and none after its third. The Icarus bench `rtl/lna_seq_tb.sv` as it then stood, run with `-DKIT_CELLS` on the final netlist and the kit's Verilog cell models, passed its 72 checks with no unknown outputs; the bench has since grown to 109 checks and has not been run on the flow's netlist again.
+The worst setup path runs from `tpre[0]` to the `count[0]` register at the slow corner; the worst hold path runs from `en` to the `pre` register at the fast corner. The routed sequencer has 56 cells and 818 um² of cell area, 12.9 % of the core: the 39 cells from the flow's synthesis (610 um², 6 `sg13g2_dfrbpq_1` and the `sg13g2_lgcp_1` among them), 7 port buffers, 3 clock buffers and 7 hold delay cells. `make logic` converts this final netlist into `cells/lna_seq.spice`, so the transistor benches simulate the routed sequencer's cells, hold delays and buffers included. The router left 12 violations after its first pass and none after its third. The logic bench runs the flow itself and then `rtl/lna_seq_tb.sv` with `-DKIT_CELLS` on the final netlist and the kit's Verilog cell models (`doc/sequencer.md`).

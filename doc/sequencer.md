@@ -1,6 +1,6 @@
 # Wake-up sequencer
 
-`lna_seq` turns the amplifier on when `en` rises, holds the bias nodes in precharge for one to four clock cycles, and raises `rdy` seven cycles after precharge ends. It is written in `rtl/lna_seq.sv` and mapped by Yosys to sg13g2 standard cells. The cell netlist `cells/lna_seq.spice` is generated, so you edit the RTL and run `make logic` again.
+`lna_seq` turns the amplifier on when `en` rises, holds the bias nodes in precharge for one to four clock cycles, and raises `rdy` seven cycles after precharge ends. It is written in `rtl/lna_seq.sv` and taken through the kit's OpenROAD flow (see Sequencer place and route) to routed sg13g2 standard cells. The cell netlist `cells/lna_seq.spice` is generated from the flow's final netlist, so you edit the RTL and run `make logic` again.
 
 ## Ports
 
@@ -34,26 +34,28 @@ When `en` falls, the next edge raises `pwr_n` and clears `pre` and `rdy`, whatev
 
 Every flip-flop is clocked through one kit clock gate, `sg13g2_lgcp_1`, instantiated by name in the RTL. Its enable is high only while `en` differs from the on state or the settling count is running, so the clock stops in power-down and during reception. The gate latches its enable while `clk` is low, so an `en` edge launched just after a rising edge always opens the next edge.
 
-The Liberty marks `sg13g2_lgcp_1` as dont_use. Yosys keeps the instance because it comes from the RTL. The flow must keep it too.
+The Liberty marks `sg13g2_lgcp_1` as dont_use. The flow keeps the instance because it comes from the RTL, and `flow/run.sh` stops if the final netlist has lost it.
 
-`en` goes straight to the D input of the on flip-flop, which is clocked about 0.1 to 0.2 ns after `clk` through the gate. Launch `en` from a flip-flop on `clk`, so that its clock-to-output delay covers that hold time.
+In the final netlist the flip-flops are clocked through the gate and two levels of `sg13g2_buf_4`. `en` reaches the D input of the on flip-flop through an input buffer and two hold delay cells (`sg13g2_dlygate4sd3_1`), which the flow adds because the constraints let `en` change as early as the `clk` edge itself. Launch `en` from a flip-flop on `clk` all the same.
 
 ## Build and check
 
-`make logic` reads the kit Liberty as black boxes, elaborates the RTL with `read_slang`, maps flip-flops with `dfflibmap` and logic with `abc`, and writes `build/logic/lna_seq.spice` through `logic/netlist_to_spice.py`. The converter takes each cell's pin order from the kit SPICE library, and it fails on a constant, an unconnected input or a net with two drivers.
+`make logic` runs `flow/run.sh` into `build/flow/lna_seq` (about a minute on one core), reads the final netlist `6_final.v` into Yosys with the kit Liberty as black boxes (`logic/flow_netlist.tcl`), and writes `build/logic/lna_seq.spice` through `logic/netlist_to_spice.py`. The converter takes each cell's pin order from the kit SPICE library, and it fails on a constant, an unconnected input or a net with two drivers. signoff checks that `cells/lna_seq.spice` matches the built copy, so commit the regenerated file with the RTL.
 
-The Icarus bench `rtl/lna_seq_tb.sv` checks the timing table for all four codes, `en` falling during precharge and during settling, `en` rising again one cycle after it fell, a shortened code during precharge, the stopped clock, and unknown outputs during and after reset. It prints one line per check and ends with `bench_failures` and `reset_unknowns`. It exits non-zero when a check fails. With `-DKIT_CELLS` the same bench runs the mapped netlist `build/logic/lna_seq.v` on the kit's Verilog cell models.
+The flow writes `6_final.v` without physical-only cells. In this design those are fillers alone (34 `sg13g2_fill_1` and 1511 `sg13g2_fill_2` in `6_final.def`; the flow places no tap, decap or antenna cells), and the kit SPICE defines the fillers as empty subcircuits, so the SPICE netlist loses nothing by their absence.
+
+The Icarus bench `rtl/lna_seq_tb.sv` checks the timing table for all four codes, `en` falling during precharge and during settling, `en` rising again one cycle after it fell, a shortened code during precharge, the stopped clock, and unknown outputs during and after reset. It prints one line per check and ends with `bench_failures` and `reset_unknowns`. It exits non-zero when a check fails. With `-DKIT_CELLS` the same bench runs a gate netlist on the kit's Verilog cell models.
 
 ### Logic bench
 
-`logic/run_bench.sh` runs `rtl/lna_seq_tb.sv` in Icarus twice: on the RTL, and on the gate netlist `build/logic/lna_seq.v` with the kit's Verilog cell models. Run `make logic` first; the script stops if the netlist is older than the RTL or the synthesis script. It prints progress and each failed check, then two figures summed over both runs, which the signoff bench `logic` judges:
+`logic/run_bench.sh` runs `rtl/lna_seq_tb.sv` in Icarus twice: on the RTL, and on the flow's final netlist `6_final.v` with the kit's Verilog cell models. It makes that netlist itself, by running `flow/run.sh` in its own folder, so it reads nothing that `make logic` built and takes about 75 s on one core. The kit's Verilog models include the filler, decap and antenna cells, so a netlist that keeps them compiles too. The script prints progress, the flow's progress lines and each failed check, then two figures summed over both runs, which the signoff bench `logic` judges:
 
 | Figure | Meaning | Limit |
 |---|---|---|
 | `bench_failures` | failed checks | 0 |
 | `reset_unknowns` | unknown outputs sampled after reset | 0 |
 
-A failed compilation, a crashed or unfinished run, or a missing figure ends the script with a non-zero exit. Failed checks show in the figure instead. Logs go to `$SIGNOFF_DIR`, or to `build/logic/bench` when you run the script yourself.
+A failed compilation or flow run, a crashed or unfinished run, or a missing figure ends the script with a non-zero exit. Failed checks show in the figure instead. Logs go to `$SIGNOFF_DIR`, or to `build/logic/bench` when you run the script yourself; the flow works in `flow` below that folder and writes its whole output, slack figures included, to `flow.log`. The slack and route figures themselves are judged by the signoff bench `flow`.
 
 The bench puts the sequencer around `rtl/lna_settle_model.sv`, whose `settled` output rises once the amplifier is as settled as the ss_cold wake run (tpre code 00, extracted core) showed it at `rdy`:
 
@@ -67,12 +69,21 @@ At rdy in that run, the supply current error was 1.08 % (limit 2 %) and the 8 GH
 
 ## Results
 
-The mapped sequencer has 35 cells (6 `sg13g2_dfrbpq_1`, one `sg13g2_lgcp_1`, 28 gates), 564 um² of cell area and 360 transistors.
+The routed sequencer has 56 cells and 818 um² of cell area, and its SPICE netlist has 476 transistors:
+
+| Cells | Count |
+|---|---|
+| `sg13g2_dfrbpq_1` flip-flops | 6 |
+| `sg13g2_lgcp_1` clock gate | 1 |
+| logic gates | 32 |
+| `sg13g2_buf_1` port buffers | 7 |
+| `sg13g2_buf_4` clock buffers | 3 |
+| `sg13g2_dlygate4sd3_1` hold delay cells | 7 |
 
 | Run | Result |
 |---|---|
 | Icarus, RTL (`logic/run_bench.sh`) | 109 checks, 0 failures, 0 unknown outputs |
-| Icarus, mapped netlist on kit cell models (`logic/run_bench.sh`) | 109 checks, 0 failures, 0 unknown outputs |
+| Icarus, flow's final netlist on kit cell models (`logic/run_bench.sh`) | 109 checks, 0 failures, 0 unknown outputs |
 
 With the planted fault `tests/faults/sequencer_count.patch` (settling count one cycle short), the bench reports 40 failures, 20 in each run.
 
