@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 read only the specification and the plan. Each finding below was worked as a
 concrete failing case. The table gives the fix taken and the test or run that
-covers it. Findings S1 and S2 came from a second reading of the plan.
+covers it. Findings S1 and S2 came from a second reading of the plan. Findings M1 to M3 came from the work on the Verilog-A model.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,29 @@ review.
        so this stays open.
      - own rows ``wake_current_rdy`` and ``wake_gain_rdy``;
        ``doc/wake_ss_cold.png``
+   * - M1
+     - The model's enable state is fitted to the supply current. A gain that
+       settled later than the current would read as settled too early in a
+       receiver simulation that times rdy on the model.
+     - minor
+     - None in the model. rdy's timing is judged on the transistors: the wake
+       bench measures the gain error right at rdy's rise at every corner, and
+       the logic bench's settling model takes its times from the ss_cold wake
+       run.
+     - own row ``wake_gain_rdy``; ``logic`` bench
+   * - M2
+     - The model compresses only in stage 2 and keeps the enabled input
+       impedance in power-down.
+     - minor
+     - Stated in ``doc/model.md``; the compression sweep of ``make model``
+       compares the model with the transistors at typical.
+     - ``make model`` records in ``doc/model.md``
+   * - M3
+     - The model is fitted from block runs; with the extracted core a fit that
+       drifted from the circuit could still pass a model-only check.
+     - serious
+     - The model bench compares the model's 8 GHz gain with a separate ac run
+       of the whole macro that the fit never reads, and prints the model's own
+       gain against a floor, so that a circuit slip moves a model figure.
+     - rows ``model_gain`` and ``model_gain_floor``; planted
+       ``fault_stage1_sizing``

@@ -72,9 +72,25 @@ and wait for `rdy` before you rely on the output; `tpre1` and `tpre0` set the pr
 clock cycles. The benches simulate the macro at the four corners below."""
 
 MODEL = """\
-The Verilog-A model of the macro is not built yet: no model exists in the project at present.
-Until it does, you simulate the macro at transistor level with the benches under `benches/`, and
-the row that compares the model's 8 GHz gain with the transistors has no figure."""
+`model/orthoband_lna.va` stands in for the enabled macro in a receiver simulation: the input
+impedance at `rfin`, the band-pass gain into `vout` behind its output impedance, an input-referred
+white noise source, a soft output limit, and the enable settling driven by `pwr_n` and `pre`. The
+signoff bench `model` fits every parameter at each corner from block runs of the extracted core and
+compares the model's 8 GHz gain with the whole macro; its rows are in the tables above.
+
+To use it at a corner:
+
+1. Fit it: `signoff sim signoff/orthoband.toml model --corner tt --out build/model/fit`. The run
+   folder `build/model/fit/spec/model/tt/` then holds `model_card.spice` and `orthoband_lna.osdi`.
+2. Load the model with `osdi 'PATH/orthoband_lna.osdi'` in your `.spiceinit`, or `pre_osdi` in
+   `.control`.
+3. Include the card and place the instance where the macro would be, with the bond wire outside:
+   `nlna rfin vout pwr_n pre vdda 0 orthoband_fit`.
+4. Drive `pwr_n` and `pre` from the sequencer's RTL or netlist, or from sources with its timing.
+
+The model keeps the enabled input impedance when off, compresses only in stage 2, sizes its
+noise at 8 GHz, and lets the gain follow the supply current while it wakes. `doc/model.md` gives
+its equations, the fit, and its long pulse and compression records."""
 
 STATUS_WORDS = ("met", "missed", "not measured")
 

@@ -20,11 +20,14 @@ FAILURE_PATTERNS = [
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
-    re.compile(r"gmin stepping failed", re.IGNORECASE),
     re.compile(r"source stepping failed", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unknown (model|subckt|parameter)", re.IGNORECASE),
 ]
+
+
+GMIN_FAILED = re.compile(r"gmin stepping failed", re.IGNORECASE)
+STEPPING_COMPLETED = re.compile(r"(gmin|source) stepping (completed|succeeded)", re.IGNORECASE)
 
 
 class NgspiceError(Exception):
@@ -81,10 +84,18 @@ def run(deck, name, folder, timeout=TIMEOUT_S):
     log_path.write_text(log)
     if result.returncode != 0:
         raise NgspiceError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    check_log(name, log, log_path)
+    return log, elapsed
+
+
+def check_log(name, log, log_path):
+    """Raise NgspiceError on any log line that means the run went wrong."""
     for line in log.splitlines():
         if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
             raise NgspiceError(f"{name}: {line.strip()} (see {log_path})")
-    return log, elapsed
+    # gmin stepping may fail on the way to an operating point that source stepping then finds
+    if GMIN_FAILED.search(log) and not STEPPING_COMPLETED.search(log):
+        raise NgspiceError(f"{name}: gmin stepping failed and no other stepping completed (see {log_path})")
 
 
 def run_many(jobs, workers=WORKERS, timeout=TIMEOUT_S):

@@ -298,7 +298,7 @@ def test_writes_datasheet(project, capsys):
     assert "| Sequencer bench failures | ≤ 0 | 0 | met |" in text
     assert "- Model gain error" in text
     assert "![lna_core](layout.png)" in text
-    assert "not built yet" in text
+    assert "## Verilog-A model" in text and "nlna rfin vout pwr_n pre vdda 0 orthoband_fit" in text
 
     # Plots at 800 x 500, the wake plot as plot_wake draws it
     from matplotlib import image

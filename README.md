@@ -98,10 +98,11 @@ It installs the Python packages into `build/venv` and calls `make check`, which 
 |---|---|
 | `make tables` | sweeps sg13_lv NMOS and PMOS against current density into `build/tables/` (gm/ID, fT, Cgg, noise parameters, A) |
 | `make size BAND=6e9:10e9` | fits the input network and prints both sides of equation 38, writes `build/size.json` |
-| `make logic` | maps `rtl/lna_seq.sv` onto sg13g2 cells and writes `build/logic/lna_seq.spice` |
+| `make logic` | takes `rtl/lna_seq.sv` through the OpenROAD flow and converts its final netlist into `build/logic/lna_seq.spice` |
 | `make sim CORNER=tt` | runs the benches at one corner through `signoff sim` |
 | `make test` | pytest on the extractors and sizing, and the RTL and gate-level Icarus benches |
 | `make check` | `make test`, then the whole sign-off |
+| `make model` | fits the Verilog-A model at tt and runs its long records: a train of UWB pulses, the pulse against the transistors, a compression sweep (`doc/model.md`) |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and Touchstone files in `build/datasheet/` from the last `signoff run` (made first if missing) and a schematic run of the RF benches |
 | `flow/run.sh` | takes the sequencer through the kit's OpenROAD flow and prints its slack and route violations (`doc/flow.md`); signoff runs it as the `flow` bench |
 
@@ -126,7 +127,8 @@ It installs the Python packages into `build/venv` and calls `make check`, which 
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the generated sequencer netlist |
 | `benches/` | ngspice decks of the signoff benches and their fixtures (package, detector copy, reference, drivers) |
-| `orthoband/` | extractors, bench post scripts, device tables and input network sizing |
-| `rtl/`, `logic/` | the sequencer's SystemVerilog, its Icarus bench and its Yosys mapping |
+| `orthoband/` | extractors, bench post scripts, device tables, input network sizing, the model's fits and bench, the datasheet generator |
+| `rtl/`, `logic/` | the sequencer's SystemVerilog, its Icarus bench, the logic bench script and the netlist converter |
+| `model/` | the Verilog-A model of the macro (`doc/model.md`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and the failures met on the way |
