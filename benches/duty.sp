@@ -4,6 +4,10 @@
 * KLU: about three times faster than Sparse on the extracted core; the figures move by less than 0.002 dB and 0.001 %
 .option klu
 
+* trtol of 1 in place of 7: at the default the step control left steps of up to 200 ps inside the
+* pulse and read the gain 0.24 dB low at tt against 1 ps steps; at 1 it reads 0.03 dB low
+.option trtol=1
+
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -16,12 +20,6 @@ vtpre0 tpre0_source 0 {vddd}
 * Gaussian pulses on 8 GHz, sigma 0.2 ns, 140 ns apart
 .param amplitude=4m first=120n second=260n sigma=0.2n
 bsource emf 0 V={amplitude*(cos(2*pi*8e9*(time-first))*exp(-0.5*((time-first)/sigma)**2) + cos(2*pi*8e9*(time-second))*exp(-0.5*((time-second)/sigma)**2))}
-
-* force 5 ps steps around each pulse
-vgrid1 grid1 0 PULSE(0 1 115n 2.5p 2.5p 0 5p 2200)
-vgrid2 grid2 0 PULSE(0 1 255n 2.5p 2.5p 0 5p 2200)
-rgrid1 grid1 0 1meg
-rgrid2 grid2 0 1meg
 
 .control
 save v(vout) v(emf) v(rdy)
