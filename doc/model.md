@@ -80,6 +80,112 @@ From `signoff sim signoff/orthoband.toml model --corner tt,ss_hot,ss_cold,ff_hot
 
 The error at 8 GHz comes mostly from the input network, whose eight elements match the extracted input impedance within 5 % over 3 to 13 GHz; the band-pass itself fits within 0.001 dB. At ss_hot and ss_cold the supply current after the precharge rises with a time constant of 13 to 16 ns, which is the slow vb1 of design review finding V7; at tt and ff_hot the bias settles within 2 ns of the release and a tail of 8 to 13 ns carries the last 5 to 9 %. The settling is fitted to the supply current, not to the gain.
 
+## Long records at tt
+
+The tables below come from one run of `make model` on the committed sources; `orthoband/records.py` writes them to `build/records/records.md`.
+
+These records run the Verilog-A model for longer than CI allows. The model is the one fitted at tt on the extracted core by the signoff bench `model`, fitted afresh at the start of every run; where the records compare it, the transistors are the whole macro with the extracted core. You make them with `make model`, which runs:
+
+    python -m orthoband.records --out build/records
+
+The whole run took 25.6 minutes.
+
+### Pulse train
+
+The model sees 50 enable windows, 500 ns apart. In each, `pwr_n` is low for 280 ns and `pre` high for its first 8 ns, as the sequencer drives them with tpre code 00; `rdy` would rise 64 ns after `pre` falls. Each window holds 20 settled pulses, 10 ns apart from 80 ns after `pwr_n` falls. The first 8 windows also hold one early pulse each. The pulse is that of the transistor pulse bench: 4 mV EMF, 8 GHz, sigma 0.2 ns. The gain is the pulse energy gain of vout, less the vout of a quiet copy of the model, against the available source voltage, over -2 to +3 ns around each pulse.
+
+| Figure | Value |
+|---|---|
+| Pulses | 1008 (1000 settled, 8 early) |
+| Settled pulse gain, mean | 23.722 dB |
+| Settled pulse gain, least | 23.720 dB |
+| Settled pulse gain, greatest | 23.723 dB |
+| Pulse gain from the model's AC response | 23.761 dB |
+| Average supply current, whole record | 5.023 mA |
+| Enable duty cycle | 56 % |
+| Time points | 779272 |
+
+ngspice's step control places the points inside the pulses, with the truncation error tolerance trtol at 1 rather than 7. The settled gain reads 0.038 dB below the figure from the AC response. For scale, the model pulse in the next record, at the default trtol, reads 0.149 dB higher with 1 ps steps than with the step control.
+
+| Early pulse, after `pwr_n` falls | Phase | Gain | Below the settled mean |
+|---|---|---|---|
+| 2.5 ns | precharge | 16.443 dB | 7.280 dB |
+| 4.5 ns | precharge | 17.248 dB | 6.474 dB |
+| 10.0 ns | settling | 23.131 dB | 0.591 dB |
+| 12.0 ns | settling | 23.239 dB | 0.484 dB |
+| 16.0 ns | settling | 23.374 dB | 0.349 dB |
+| 24.0 ns | settling | 23.541 dB | 0.181 dB |
+| 40.0 ns | settling | 23.672 dB | 0.050 dB |
+| 64.0 ns | settling | 23.715 dB | 0.007 dB |
+
+### Pulse against the transistors
+
+The transistor pulse bench (`signoff sim signoff/orthoband.toml pulse --corner tt`) and the model see the same pulse, centred at 120 ns. The model's `pwr_n` falls at 18 ns, when the macro's sequencer lowers it after the en edge at 10 ns, and its `pre` is high for two cycles (tpre code 01). Both gains are the pulse bench's own measure. The peak time is that of the envelope of vout less its baseline; the correlation is taken over the bench's output window, 116 to 126 ns.
+
+| Figure | Transistors | Model | Model less transistors |
+|---|---|---|---|
+| Pulse gain | 23.410 dB | 23.597 dB | +0.187 dB |
+| Envelope peak | 120.1324 ns | 120.1344 ns | +2.0 ps |
+| Pulse gain, model with 1 ps steps throughout | | 23.746 dB | |
+| Pulse gain from the AC sweeps of the model bench, 6.5 to 9.5 GHz (99.2 % of the pulse spectrum) | 23.690 dB | 23.773 dB | +0.083 dB |
+
+The normalised correlation of the two waveforms is 0.9946 as they stand, and 0.9965 with the model shifted by +1.5 ps. The waveforms are in the plot below.
+
+The model reads 0.149 dB higher with 1 ps steps than with the bench's step control. The transistor bench's step control takes its own share off the transistor gain, which this record does not measure, so the first row's difference holds a numerical part; the row from the AC sweeps has none.
+
+![Pulse at tt, model and transistors](model_pulse.png)
+
+### Compression
+
+An 8 GHz tone runs through the model from -40 to -5 dBm of available source power in 5 dB steps, and in 1 dB steps inside the step where the gain first falls by 1 dB. The transistors, the whole macro with the extracted core held enabled, run at 5 of the levels. Each run lasts 6 ns with 3 ps steps, and the tone is measured over 3 to 6 ns; the last column gives the gain's change between the two halves of that window. The gain is vout against the available source voltage, and the compression point is taken against the gain at -40 dBm. For scale, the AC gain at 8 GHz is 24.073 dB for the model and 23.957 dB for the transistors (the model bench's comparison sweep).
+
+| Available power | Model gain | Transistor gain | Model less transistors | Change over the window, model / transistors |
+|---|---|---|---|---|
+| -40 dBm | 23.970 dB | 23.849 dB | +0.121 dB | -0.0000 / -0.0001 dB |
+| -35 dBm | 23.900 dB | | | -0.0001 dB |
+| -30 dBm | 23.676 dB | | | +0.0000 dB |
+| -25 dBm | 23.023 dB | 23.268 dB | -0.245 dB | +0.0000 / -0.0007 dB |
+| -24 dBm | 22.795 dB | | | +0.0000 dB |
+| -23 dBm | 22.522 dB | | | +0.0000 dB |
+| -22 dBm | 22.198 dB | | | +0.0001 dB |
+| -21 dBm | 21.818 dB | | | +0.0001 dB |
+| -20 dBm | 21.377 dB | 21.610 dB | -0.233 dB | +0.0000 / -0.0237 dB |
+| -15 dBm | 18.216 dB | 17.520 dB | +0.696 dB | +0.0000 / +0.0464 dB |
+| -10 dBm | 13.856 dB | | | +0.0001 dB |
+| -5 dBm | 9.028 dB | 6.409 dB | +2.619 dB | +0.0000 / -0.0494 dB |
+
+| Input 1 dB compression | Value |
+|---|---|
+| Model | -24.77 dBm |
+| Transistors, interpolated between their levels | -23.74 dBm |
+
+![Gain against input power at tt](model_compression.png)
+
+### Runs
+
+| Run | Time points | Time |
+|---|---|---|
+| train | 779272 | 316.1 s |
+| pulse | 1047 and 126041 | 23.8 s |
+| response | 281 | 0.3 s |
+| tone_model_-40dbm | 2044 | 0.5 s |
+| tone_model_-35dbm | 2078 | 0.4 s |
+| tone_model_-30dbm | 2092 | 0.4 s |
+| tone_model_-25dbm | 2100 | 0.5 s |
+| tone_model_-20dbm | 2218 | 0.6 s |
+| tone_model_-15dbm | 2596 | 0.7 s |
+| tone_model_-10dbm | 3280 | 1.0 s |
+| tone_model_-5dbm | 3651 | 1.0 s |
+| tone_model_-24dbm | 2104 | 0.6 s |
+| tone_model_-23dbm | 2112 | 0.6 s |
+| tone_model_-22dbm | 2126 | 0.6 s |
+| tone_model_-21dbm | 2153 | 0.6 s |
+| tone_macro_-40dbm | 2123 | 49.6 s |
+| tone_macro_-25dbm | 2107 | 52.7 s |
+| tone_macro_-20dbm | 3289 | 108.9 s |
+| tone_macro_-15dbm | 7408 | 207.5 s |
+| tone_macro_-5dbm | 12039 | 309.7 s |
+
 ## Using the model in a receiver simulation
 
 1. Fit it at your corner: `signoff sim signoff/orthoband.toml model --corner tt --out build/model/fit` (about 2 minutes on two cores). The run folder `build/model/fit/spec/model/tt/` then holds `model_card.spice` (a `.model orthoband_fit orthoband_lna` card) and `orthoband_lna.osdi`.
@@ -93,4 +199,4 @@ nlna rfin vout pwr_n pre vdda 0 orthoband_fit
 
 4. Drive `pwr_n` and `pre` as the sequencer does (doc/sequencer.md), and wait as long as the sequencer waits for `rdy`.
 
-The model holds only what its block runs hold: the enabled input impedance at all times (the off state's input is not modelled), stage 2's compression but not stage 1's, white noise sized at 8 GHz, and gain settling that follows the supply current. It has no supply rejection and no temperature or supply dependence beyond its corner's fit.
+The model holds only what its block runs hold: the enabled input impedance at all times (the off state's input is not modelled), stage 2's compression but not stage 1's, white noise sized at 8 GHz, and gain settling that follows the supply current. It has no supply rejection and no temperature or supply dependence beyond its corner's fit. Under hard drive it compresses less than the transistors: at -5 dBm it reads 2.6 dB more gain (compression record above).
