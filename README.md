@@ -16,7 +16,7 @@ The input match is a second-order Chebyshev LC ladder in which M1's gate-source 
 
 ## Results
 
-The figures below come from the `make check` of one `.ci/run` on a clean clone, whose `signoff run signoff/orthoband.toml` simulates the drawn core (lna_core) from its extraction, with the lumped inductors, the package and the sequencer's kit cells around it. signoff's own table marks each row "met on the schematic", because the lumped passives and the sequencer's cells have no layout; the core inside those runs is the extracted one. The loop, mirror and op benches open the circuit inside the core or probe its devices, so they run on the schematic. Each figure is the worst over the corners that the row names. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs).
+The figures below come from `signoff run signoff/orthoband.toml --release`, which ended SIGNOFF PASS on the sources of this release. It simulates the drawn core (lna_core) from its extraction, with the lumped inductors, the package and the sequencer's kit cells (converted from the OpenROAD flow's final netlist) around it. signoff's own table marks each row "met on the schematic", because the lumped passives and the sequencer's cells have no layout; the core inside those runs is the extracted one. The loop, mirror and op benches open the circuit inside the core or probe its devices, so they run on the schematic. Each figure is the worst over the corners that the row names. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -26,23 +26,25 @@ The figures below come from the `make check` of one `.ci/run` on a clean clone, 
 | Group delay variation | ≤ 60 ps | 28.2 | 36.2 | 33.6 | 27.5 |
 | Stability mu, least over 0.1 to 20 GHz | ≥ 1 | 1.057 | 1.078 | 1.053 | 1.066 |
 | Supply power, enabled | ≤ 12 mW | 10.97 | | | |
-| Power-down current, clk running | ≤ 10 µA | | | | 3.46 |
-| Wake-up supply current error at 100 ns, tpre 1 and 4 cycles | ≤ 2 % | 0.008 | 0.158 | 0.174 | 0.022 |
-| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.002 | 0.007 | 0.007 | 0.001 |
-| Supply current error after rdy rises, tpre 1 and 4 (own row) | ≤ 2 % | 0.118 | 0.936 | 1.083 | 0.116 |
-| 8 GHz gain error after rdy rises, tpre 1 and 4 (own row) | ≤ 1 dB | 0.006 | 0.051 | 0.054 | 0.007 |
-| vdda droop inside the macro through 1 nH of supply wire (own row) | ≤ 30 mV | 14.7 | 7.2 | 8.9 | 9.5 |
+| Power-down current, clk running | ≤ 10 µA | | | | 3.84 |
+| Wake-up supply current error at 100 ns, tpre 1 and 4 cycles | ≤ 2 % | 0.008 | 0.162 | 0.179 | 0.022 |
+| Wake-up 8 GHz gain error at 100 ns, tpre 1 and 4 cycles | ≤ 1 dB | 0.001 | 0.009 | 0.007 | 0.003 |
+| Supply current error after rdy rises, tpre 1 and 4 (own row) | ≤ 2 % | 0.086 | 0.974 | 1.130 | 0.089 |
+| 8 GHz gain error after rdy rises, tpre 1 and 4 (own row) | ≤ 1 dB | 0.001 | 0.053 | 0.056 | 0.007 |
+| vdda droop inside the macro through 1 nH of supply wire (own row) | ≤ 30 mV | 14.6 | 7.2 | 8.9 | 9.6 |
 | Peak supply current against its final value (own row) | ≤ 2 | 1.10 | 1.06 | 1.07 | 1.17 |
 | Stage-2 bias loop phase margin (schematic) | ≥ 45° | 91.9 | 94.0 | 92.5 | 91.9 |
 | Start-up supply current error | ≤ 2 % | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | M1 current error, 20 mismatch samples at tt (schematic) | ≤ 10 % | 7.43 | | | |
 | M1 VDS above VDSAT (own row, schematic) | ≥ 100 mV | 173.8 | 111.2 | 136.4 | 102.7 |
 | Least gain, 20 mismatch samples at ss_hot (own row) | ≥ 18 dB | | 19.12 | | |
-| UWB pulse energy gain after wake-up | ≥ 18 dB | 23.41 | 21.60 | 22.95 | 23.38 |
-| Pulse energy gain in two enable windows | ≥ 18 dB | 23.41 | | | |
+| UWB pulse energy gain after wake-up | ≥ 18 dB | 23.63 | 21.80 | 23.16 | 23.60 |
+| Pulse energy gain in two enable windows | ≥ 18 dB | 23.63 | | | |
 | vcas drop below vdd1 with the precharge held, as a share of its drop once released (own row, precharge bench) | ≤ 0.5 | 0.201 | 0.233 | 0.224 | 0.157 |
-| Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | 0.008 | 0.011 | 0.010 | 0.005 |
-| Sequencer bench failures, RTL and gate netlist in Icarus (no corner) | 0 | 0 | | | |
+| Precharge length against the tpre count, tpre 1 and 4 (own row) | ≤ 0.25 cycles | 0.009 | 0.011 | 0.011 | 0.005 |
+| Verilog-A model's 8 GHz gain against the extracted macro, fitted at each corner | ≤ 1 dB | 0.116 | 0.115 | 0.110 | 0.108 |
+| Verilog-A model's own 8 GHz gain (own row) | ≥ 18 dB | 24.07 | 22.26 | 23.62 | 24.02 |
+| Sequencer bench failures, RTL and the flow's final netlist in Icarus (no corner) | 0 | 0 | | | |
 | Unknown sequencer outputs after reset, every tpre code (no corner) | 0 | 0 | | | |
 | Sequencer setup slack, routed, slow and fast Liberty, 5 % derate (no corner) | ≥ 0 ns | 3.81 | | | |
 | Sequencer hold slack, routed, slow and fast Liberty, 5 % derate (no corner) | ≥ 0 ns | 0.12 | | | |
@@ -62,9 +64,9 @@ The RF rows on the schematic alone (`signoff sim signoff/orthoband.toml ac sp no
 
 The extracted core loses about 1.7 to 2.7 dB of gain against the schematic, which leaves 1.31 dB above the limit at ss_hot. The IIP3 stretch row misses by 1.9 dB; the first cut, whose pulse gain at tt was 1.8 dB lower, read -11.67 dBm. mu has the thinnest margin, 1.053 at ss_cold.
 
-`.ci/run` on a clean clone with an empty HOME took 934 s of wall time in `make check` on 8 cores, with other runs sharing the machine. The ac, sp and transient benches run on the KLU solver; before that the same check took 1735 s.
+The ac, sp and transient benches run on the KLU solver, which made the whole check about twice as fast; the pulse benches set trtol to 1 so that their step control follows the pulse (`doc/notes/extract-pulse-step-control.md`).
 
-Rows still open are listed in `signoff/pending`, which CI prints: the Verilog-A model and its gain row, and the planted stage-1 sizing slip that waits for it. The short precharge bench (`benches/precharge.sp`) solves the core's operating point with the precharge held and released; its planted fault (`fault_precharge`, the vcas bypass on the wrong phase in the schematic and the layout script alike) is caught by its row. The sequencer's bench and reset test run in signoff as the `logic` bench (`doc/sequencer.md`), and its OpenROAD flow as the `flow` bench (`doc/flow.md`); the planted off-by-one in its count (`fault_sequencer_count`) is caught by the logic bench.
+`signoff/pending` lists what is still open, and CI prints it; it is empty. The Verilog-A model (`doc/model.md`) is fitted at each corner from block runs of the extracted core by the `model` bench, whose planted fault (`fault_stage1_sizing`, Ls typed ten times too large in `lna_passives`) pulls the model's own gain below its floor. The short precharge bench (`benches/precharge.sp`) solves the core's operating point with the precharge held and released; its planted fault (`fault_precharge`, the vcas bypass on the wrong phase in the schematic and the layout script alike) is caught by its row. The sequencer's bench and reset test run in signoff as the `logic` bench (`doc/sequencer.md`), and its OpenROAD flow as the `flow` bench (`doc/flow.md`); the planted off-by-one in its count (`fault_sequencer_count`) is caught by the logic bench.
 
 ### How the design was sized
 

@@ -83,24 +83,26 @@ Every other row comes from the extracted run `build/signoff/orthoband`. The loop
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Supply power, enabled, 1.2 V and 27 C | ≤ 12 mW | 10.97 | — | — | — | met |
-| Power-down supply current with clk running, 1.32 V and 85 C | ≤ 10 uA | — | — | — | 3.461 | met |
-| Supply current error 100 ns after enable, against its final value | ≤ 2 % | 0.00771 | 0.158 | 0.174 | 0.0216 | met |
-| 8 GHz gain error 100 ns after enable, against its final value | ≤ 1 dB | 0.00168 | 0.00674 | 0.0073 | 0.000712 | met |
+| Power-down supply current with clk running, 1.32 V and 85 C | ≤ 10 uA | — | — | — | 3.836 | met |
+| Supply current error 100 ns after enable, against its final value | ≤ 2 % | 0.00797 | 0.162 | 0.179 | 0.0216 | met |
+| 8 GHz gain error 100 ns after enable, against its final value | ≤ 1 dB | 0.000852 | 0.00941 | 0.00697 | 0.00258 | met |
 | Phase margin of the stage-2 resistive bias loop | ≥ 45 deg | 91.89 | 94.00 | 92.50 | 91.85 | met |
-| Supply current error after a supply ramp and reset release, against the enabled operating point | ≤ 2 % | 0.00012 | 0.000496 | 0.000322 | 9.73e-05 | met |
+| Supply current error after a supply ramp and reset release, against the enabled operating point | ≤ 2 % | 0.00012 | 0.000508 | 0.000335 | 9.73e-05 | met |
 | Error of the M1 bias current over 20 fixed-seed mismatch samples | ≤ 10 % | 7.434 | — | — | — | met |
-| UWB pulse energy gain of the whole macro after wake-up | ≥ 18 dB | 23.41 | 21.59 | 22.95 | 23.38 | met |
-| UWB pulse energy gain in each of two enable windows | ≥ 18 dB | 23.41 | — | — | — | met |
+| UWB pulse energy gain of the whole macro after wake-up | ≥ 18 dB | 23.63 | 21.80 | 23.16 | 23.60 | met |
+| UWB pulse energy gain in each of two enable windows | ≥ 18 dB | 23.63 | — | — | — | met |
+| 8 GHz gain of the Verilog-A model against the transistors | ≤ 1 dB | 0.116 | 0.115 | 0.11 | 0.108 | met |
 | Noise figure at typical, 6.5 to 9.5 GHz | ≤ 4.5 dB (stretch) | 3.046 | — | — | — | met (stretch) |
 | IIP3 from a schematic two-tone run | ≥ -12 dBm (stretch) | -13.89 | — | — | — | missed (stretch) |
-| Precharge length in clock cycles against the tpre count that the bench codes onto tpre1 and tpre0 | ≤ 0.25 cycles | 0.00829 | 0.0109 | 0.0105 | 0.00511 | met |
-| Dip of vdda at the macro below its settled value from the enable edge on, fed through 1 nH of supply wiring | ≤ 30 mV | 14.70 | 7.198 | 8.896 | 9.464 | met |
-| Peak supply current through the supply wiring from the enable edge on, against its final value | ≤ 2 | 1.100 | 1.062 | 1.069 | 1.169 | met |
-| Supply current error over the 2 ns after rdy rises, against its final value | ≤ 2 % | 0.118 | 0.936 | 1.083 | 0.116 | met |
-| 8 GHz gain error over the 2 ns after rdy rises, against its final value | ≤ 1 dB | 0.00567 | 0.0514 | 0.0543 | 0.00711 | met |
+| Precharge length in clock cycles against the tpre count that the bench codes onto tpre1 and tpre0 | ≤ 0.25 cycles | 0.00873 | 0.011 | 0.0106 | 0.00489 | met |
+| Dip of vdda at the macro below its settled value from the enable edge on, fed through 1 nH of supply wiring | ≤ 30 mV | 14.65 | 7.205 | 8.891 | 9.580 | met |
+| Peak supply current through the supply wiring from the enable edge on, against its final value | ≤ 2 | 1.101 | 1.063 | 1.070 | 1.173 | met |
+| Supply current error over the 2 ns after rdy rises, against its final value | ≤ 2 % | 0.0863 | 0.974 | 1.130 | 0.089 | met |
+| 8 GHz gain error over the 2 ns after rdy rises, against its final value | ≤ 1 dB | 0.0013 | 0.0534 | 0.0557 | 0.0067 | met |
 | M1's drain-source voltage above its saturation voltage, enabled operating point | ≥ 100 mV | 173.8 | 111.2 | 136.4 | 102.7 | met |
 | Least gain over 6.5 to 9.5 GHz under 20 fixed-seed mismatch samples at ss_hot | ≥ 18 dB | — | 19.12 | — | — | met |
 | vcas's drop below vdd1 while the precharge is held, as a share of its drop once released | ≤ 0.5 | 0.201 | 0.233 | 0.224 | 0.157 | met |
+| 8 GHz gain of the Verilog-A model fitted at the corner, source to vout | ≥ 18 dB | 24.07 | 22.26 | 23.62 | 24.02 | met |
 
 Rows from benches that no process, supply or temperature corner bears on have one value each:
 
@@ -111,10 +113,6 @@ Rows from benches that no process, supply or temperature corner bears on have on
 | Worst setup slack of the routed sequencer, slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 3.807 | met |
 | Worst hold slack of the routed sequencer, slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.123 | met |
 | Detailed-route violations of the sequencer | ≤ 0 | 0 | met |
-
-These rows have no bench in the configuration yet, so they have no figure:
-
-- 8 GHz gain of the Verilog-A model against the transistors
 
 ## Frequency response
 
@@ -152,6 +150,22 @@ The drawn core, lna_core, without the lumped inductors:
 
 ## Verilog-A model
 
-The Verilog-A model of the macro is not built yet: no model exists in the project at present.
-Until it does, you simulate the macro at transistor level with the benches under `benches/`, and
-the row that compares the model's 8 GHz gain with the transistors has no figure.
+`model/orthoband_lna.va` stands in for the enabled macro in a receiver simulation: the input
+impedance at `rfin`, the band-pass gain into `vout` behind its output impedance, an input-referred
+white noise source, a soft output limit, and the enable settling driven by `pwr_n` and `pre`. The
+signoff bench `model` fits every parameter at each corner from block runs of the extracted core and
+compares the model's 8 GHz gain with the whole macro; its rows are in the tables above.
+
+To use it at a corner:
+
+1. Fit it: `signoff sim signoff/orthoband.toml model --corner tt --out build/model/fit`. The run
+   folder `build/model/fit/spec/model/tt/` then holds `model_card.spice` and `orthoband_lna.osdi`.
+2. Load the model with `osdi 'PATH/orthoband_lna.osdi'` in your `.spiceinit`, or `pre_osdi` in
+   `.control`.
+3. Include the card and place the instance where the macro would be, with the bond wire outside:
+   `nlna rfin vout pwr_n pre vdda 0 orthoband_fit`.
+4. Drive `pwr_n` and `pre` from the sequencer's RTL or netlist, or from sources with its timing.
+
+The model keeps the enabled input impedance when off, compresses only in stage 2, sizes its
+noise at 8 GHz, and lets the gain follow the supply current while it wakes. `doc/model.md` gives
+its equations, the fit, and its long pulse and compression records.

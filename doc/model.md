@@ -88,7 +88,7 @@ These records run the Verilog-A model for longer than CI allows. The model is th
 
     python -m orthoband.records --out build/records
 
-The whole run took 25.6 minutes.
+The whole run took 21.7 minutes.
 
 ### Pulse train
 
@@ -124,14 +124,14 @@ The transistor pulse bench (`signoff sim signoff/orthoband.toml pulse --corner t
 
 | Figure | Transistors | Model | Model less transistors |
 |---|---|---|---|
-| Pulse gain | 23.410 dB | 23.597 dB | +0.187 dB |
-| Envelope peak | 120.1324 ns | 120.1344 ns | +2.0 ps |
+| Pulse gain | 23.628 dB | 23.597 dB | -0.030 dB |
+| Envelope peak | 120.1300 ns | 120.1344 ns | +4.4 ps |
 | Pulse gain, model with 1 ps steps throughout | | 23.746 dB | |
 | Pulse gain from the AC sweeps of the model bench, 6.5 to 9.5 GHz (99.2 % of the pulse spectrum) | 23.690 dB | 23.773 dB | +0.083 dB |
 
-The normalised correlation of the two waveforms is 0.9946 as they stand, and 0.9965 with the model shifted by +1.5 ps. The waveforms are in the plot below.
+The normalised correlation of the two waveforms is 0.9984 as they stand, and 0.9985 with the model shifted by -0.5 ps. The waveforms are in the plot below.
 
-The model reads 0.149 dB higher with 1 ps steps than with the bench's step control. The transistor bench's step control takes its own share off the transistor gain, which this record does not measure, so the first row's difference holds a numerical part; the row from the AC sweeps has none.
+The model reads 0.149 dB higher with 1 ps steps than with the bench's step control. The transistor bench's step control takes its own share off the transistor gain, which this record does not measure, so the first row's difference holds a numerical part; the row from the AC sweeps has none. The transistor bench now runs with trtol at 1 and reads within 0.03 dB of 1 ps steps (`doc/notes/extract-pulse-step-control.md`), while the model's pulse deck keeps the default; with 1 ps steps on both, the model is 0.08 to 0.09 dB above the transistors, as the AC sweeps say.
 
 ![Pulse at tt, model and transistors](model_pulse.png)
 
@@ -165,26 +165,26 @@ An 8 GHz tone runs through the model from -40 to -5 dBm of available source powe
 
 | Run | Time points | Time |
 |---|---|---|
-| train | 779272 | 316.1 s |
-| pulse | 1047 and 126041 | 23.8 s |
-| response | 281 | 0.3 s |
-| tone_model_-40dbm | 2044 | 0.5 s |
-| tone_model_-35dbm | 2078 | 0.4 s |
+| train | 779272 | 292.2 s |
+| pulse | 1047 and 126041 | 21.2 s |
+| response | 281 | 0.2 s |
+| tone_model_-40dbm | 2044 | 0.4 s |
+| tone_model_-35dbm | 2078 | 0.5 s |
 | tone_model_-30dbm | 2092 | 0.4 s |
 | tone_model_-25dbm | 2100 | 0.5 s |
 | tone_model_-20dbm | 2218 | 0.6 s |
-| tone_model_-15dbm | 2596 | 0.7 s |
-| tone_model_-10dbm | 3280 | 1.0 s |
-| tone_model_-5dbm | 3651 | 1.0 s |
-| tone_model_-24dbm | 2104 | 0.6 s |
-| tone_model_-23dbm | 2112 | 0.6 s |
-| tone_model_-22dbm | 2126 | 0.6 s |
-| tone_model_-21dbm | 2153 | 0.6 s |
-| tone_macro_-40dbm | 2123 | 49.6 s |
-| tone_macro_-25dbm | 2107 | 52.7 s |
-| tone_macro_-20dbm | 3289 | 108.9 s |
-| tone_macro_-15dbm | 7408 | 207.5 s |
-| tone_macro_-5dbm | 12039 | 309.7 s |
+| tone_model_-15dbm | 2596 | 0.5 s |
+| tone_model_-10dbm | 3280 | 0.6 s |
+| tone_model_-5dbm | 3651 | 0.8 s |
+| tone_model_-24dbm | 2104 | 0.4 s |
+| tone_model_-23dbm | 2112 | 0.4 s |
+| tone_model_-22dbm | 2126 | 0.4 s |
+| tone_model_-21dbm | 2153 | 0.4 s |
+| tone_macro_-40dbm | 2123 | 44.9 s |
+| tone_macro_-25dbm | 2107 | 43.9 s |
+| tone_macro_-20dbm | 3289 | 78.8 s |
+| tone_macro_-15dbm | 7408 | 167.1 s |
+| tone_macro_-5dbm | 12039 | 220.5 s |
 
 ## Using the model in a receiver simulation
 

@@ -87,13 +87,13 @@ The routed sequencer has 56 cells and 818 um² of cell area, and its SPICE netli
 
 With the planted fault `tests/faults/sequencer_count.patch` (settling count one cycle short), the bench reports 40 failures, 20 in each run.
 
-The sequencer also acts as transistors in every transient bench of the signoff run. The wake bench measures its edges inside the whole macro, from the en edge, with clk, en and rst_n from kit buffers with 100 ps edges. The times below are from the signoff run of the schematic that the README quotes.
+The sequencer also acts as transistors in every transient bench of the signoff run. The wake bench measures its edges inside the whole macro, from the en edge, with clk, en and rst_n from kit buffers with 100 ps edges. The times below are from the `signoff run signoff/orthoband.toml --release` that the README quotes, with the sequencer converted from the flow's final netlist and the extracted core.
 
 | Corner | pre falls, tpre 1 | rdy rises, tpre 1 | pre falls, tpre 4 | rdy rises, tpre 4 |
 |---|---|---|---|---|
-| tt | 16.24 ns | 72.28 ns | 40.27 ns | 96.32 ns |
-| ss_hot | 16.49 ns | 72.51 ns | 40.53 ns | 96.54 ns |
-| ss_cold | 16.50 ns | 72.52 ns | 40.53 ns | 96.55 ns |
-| ff_hot | 16.12 ns | 72.16 ns | 40.15 ns | 96.20 ns |
+| tt | 16.64 ns | 72.46 ns | 40.68 ns | 96.49 ns |
+| ss_hot | 17.16 ns | 72.79 ns | 41.18 ns | 96.83 ns |
+| ss_cold | 17.14 ns | 72.80 ns | 41.17 ns | 96.84 ns |
+| ff_hot | 16.42 ns | 72.29 ns | 40.46 ns | 96.33 ns |
 
-In the powerdown bench of the same run (ff_hot, en low, clk running) the sequencer's supply draws 2.02 uA. That current comes from the clock gate's own input stage and stays within the 3 uA that the power-down budget gives the sequencer.
+In the powerdown bench of the same run (ff_hot, en low, clk running) the sequencer's supply draws 2.69 uA. That current comes from the clock gate's own input stage and stays within the 3 uA that the power-down budget gives the sequencer.
