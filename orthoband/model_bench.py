@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from orthoband import model_fit, ngspice
+from orthoband import extract, model_fit, ngspice
 from orthoband.wrdata import read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -142,9 +142,9 @@ def fit(folder, vdd, temp):
     amplitudes, ratios = [], []
     for number in range(1, len(DRIVE_LEVELS) + 1):
         record = read(folder, f"compress_{number}.txt", ["time", "vout", "d2"])
-        keep = record["time"] >= SKIP_START
-        drive = model_fit.fundamental(record["time"][keep], record["d2"][keep], TONE)
-        out = model_fit.fundamental(record["time"][keep], record["vout"][keep], TONE)
+        end = float(record["time"][-1])
+        drive = extract.tone_amplitude(record["time"], record["d2"], TONE, SKIP_START, end)
+        out = extract.tone_amplitude(record["time"], record["vout"], TONE, SKIP_START, end)
         amplitudes.append(drive * open_stage2)
         ratios.append(out / (drive * loaded_gain))
     values["v_limit"], report["limit_fit_error_db"] = model_fit.fit_limit(amplitudes, ratios)

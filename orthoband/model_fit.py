@@ -324,21 +324,6 @@ def fit_settling(time, current, v_power, v_precharge, vdd, width, on_window, off
 
 # Soft limit
 
-def fundamental(time, signal, freq):
-    """Amplitude of the tone at freq over the whole periods at the end of the record."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    period = 1 / freq
-    periods = math.floor((time[-1] - time[0]) / period)
-    if periods < 2:
-        raise ValueError("fundamental: the record holds fewer than two periods")
-    inside = time >= time[-1] - periods * period
-    t = time[inside]
-    x = signal[inside]
-    phase = np.exp(-2j * math.pi * freq * t)
-    return float(2 * abs(np.trapezoid(x * phase, t)) / (t[-1] - t[0]))
-
-
 def tanh_compression(amplitude):
     """Fundamental of tanh(a*sin) over a, for each a."""
     theta = np.linspace(0, 2 * math.pi, 2049)[:-1]

@@ -421,13 +421,27 @@ def record_compression(folder, fit_folder, runs):
 
 # Plots
 
-def plot_pulse(result, path):
+def plot_axes():
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axis = pyplot.subplots(figsize=(6, 3.5), dpi=100)
+    return pyplot, figure, axis
+
+
+def save_plot(pyplot, figure, axis, path, legend_place):
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, loc=legend_place)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    print(f"records: wrote {path}", flush=True)
+
+
+def plot_pulse(result, path):
+    pyplot, figure, axis = plot_axes()
     for name, label, style in (("transistors", "extracted transistors", "-"), ("model", "model", "--")):
         data = result[name]
         shown = (data["time"] >= PLOT_SPAN[0]) & (data["time"] <= PLOT_SPAN[1])
@@ -436,21 +450,11 @@ def plot_pulse(result, path):
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("vout less its baseline (mV)")
     axis.set_title("8 GHz pulse at tt, sigma 0.2 ns, 4 mV", fontsize=10)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
-    print(f"records: wrote {path}", flush=True)
+    save_plot(pyplot, figure, axis, path, "upper right")
 
 
 def plot_compression(result, path):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axis = pyplot.subplots(figsize=(6, 3.5), dpi=100)
+    pyplot, figure, axis = plot_axes()
     levels, gains = ordered(result["model"])
     axis.plot(levels, gains, "o-", markersize=3, linewidth=1, label="model")
     levels, gains = ordered(result["macro"])
@@ -459,12 +463,7 @@ def plot_compression(result, path):
     axis.set_xlabel("available source power (dBm)")
     axis.set_ylabel("gain at 8 GHz (dB)")
     axis.set_title("8 GHz tone at tt; dotted: model input 1 dB compression", fontsize=10)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
-    print(f"records: wrote {path}", flush=True)
+    save_plot(pyplot, figure, axis, path, "lower left")
 
 
 # Report

@@ -123,14 +123,6 @@ def test_settling_rejects_a_current_that_never_turns_on():
         model_fit.fit_settling(time, garbled, power, precharge, 1.2, 0.03, (60e-9, 69.5e-9), (0, 1.8e-9))
 
 
-def test_fundamental_of_a_known_tone():
-    time = np.arange(0, 2e-9, 1e-12)
-    signal = 0.3 * np.sin(2 * math.pi * 8e9 * time) + 0.1 * np.sin(2 * math.pi * 16e9 * time) + 0.5
-    assert model_fit.fundamental(time, signal, 8e9) == pytest.approx(0.3, rel=1e-3)
-    with pytest.raises(ValueError):
-        model_fit.fundamental(time[:100], signal[:100], 8e9)
-
-
 def test_limit_recovers_tanh_level():
     print("soft limit from tanh compression")
     amplitudes = np.array([0.3, 0.6])

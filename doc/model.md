@@ -73,7 +73,7 @@ From `signoff sim signoff/orthoband.toml model --corner tt,ss_hot,ss_cold,ff_hot
 | Largest error, 6.5 to 9.5 GHz (dB) | 0.20 | 0.26 | 0.24 | 0.18 |
 | Input network fit, largest error (%) | 4.6 | 4.9 | 4.9 | 4.4 |
 | Input noise (nV/√Hz) | 0.449 | 0.516 | 0.388 | 0.505 |
-| Soft limit (V) | 0.572 | 0.474 | 0.451 | 0.634 |
+| Soft limit (V) | 0.575 | 0.476 | 0.453 | 0.637 |
 | Settling fit, rms of the supply current (%) | 6.4 | 5.9 | 7.1 | 4.1 |
 | Release time constant (ns) | 0.43 | 13.1 | 15.5 | 1.76 |
 | Supply current (mA) | 9.13 | 7.77 | 7.64 | 10.26 |
@@ -88,7 +88,7 @@ These records run the Verilog-A model for longer than CI allows. The model is th
 
     python -m orthoband.records --out build/records
 
-The whole run took 21.7 minutes.
+The whole run took 18.4 minutes.
 
 ### Pulse train
 
@@ -97,13 +97,13 @@ The model sees 50 enable windows, 500 ns apart. In each, `pwr_n` is low for 280 
 | Figure | Value |
 |---|---|
 | Pulses | 1008 (1000 settled, 8 early) |
-| Settled pulse gain, mean | 23.722 dB |
+| Settled pulse gain, mean | 23.723 dB |
 | Settled pulse gain, least | 23.720 dB |
 | Settled pulse gain, greatest | 23.723 dB |
 | Pulse gain from the model's AC response | 23.761 dB |
 | Average supply current, whole record | 5.023 mA |
 | Enable duty cycle | 56 % |
-| Time points | 779272 |
+| Time points | 779335 |
 
 ngspice's step control places the points inside the pulses, with the truncation error tolerance trtol at 1 rather than 7. The settled gain reads 0.038 dB below the figure from the AC response. For scale, the model pulse in the next record, at the default trtol, reads 0.149 dB higher with 1 ps steps than with the step control.
 
@@ -111,7 +111,7 @@ ngspice's step control places the points inside the pulses, with the truncation 
 |---|---|---|---|
 | 2.5 ns | precharge | 16.443 dB | 7.280 dB |
 | 4.5 ns | precharge | 17.248 dB | 6.474 dB |
-| 10.0 ns | settling | 23.131 dB | 0.591 dB |
+| 10.0 ns | settling | 23.132 dB | 0.590 dB |
 | 12.0 ns | settling | 23.239 dB | 0.484 dB |
 | 16.0 ns | settling | 23.374 dB | 0.349 dB |
 | 24.0 ns | settling | 23.541 dB | 0.181 dB |
@@ -142,21 +142,21 @@ An 8 GHz tone runs through the model from -40 to -5 dBm of available source powe
 | Available power | Model gain | Transistor gain | Model less transistors | Change over the window, model / transistors |
 |---|---|---|---|---|
 | -40 dBm | 23.970 dB | 23.849 dB | +0.121 dB | -0.0000 / -0.0001 dB |
-| -35 dBm | 23.900 dB | | | -0.0001 dB |
-| -30 dBm | 23.676 dB | | | +0.0000 dB |
-| -25 dBm | 23.023 dB | 23.268 dB | -0.245 dB | +0.0000 / -0.0007 dB |
-| -24 dBm | 22.795 dB | | | +0.0000 dB |
-| -23 dBm | 22.522 dB | | | +0.0000 dB |
-| -22 dBm | 22.198 dB | | | +0.0001 dB |
-| -21 dBm | 21.818 dB | | | +0.0001 dB |
-| -20 dBm | 21.377 dB | 21.610 dB | -0.233 dB | +0.0000 / -0.0237 dB |
-| -15 dBm | 18.216 dB | 17.520 dB | +0.696 dB | +0.0000 / +0.0464 dB |
-| -10 dBm | 13.856 dB | | | +0.0001 dB |
-| -5 dBm | 9.028 dB | 6.409 dB | +2.619 dB | +0.0000 / -0.0494 dB |
+| -35 dBm | 23.901 dB | | | -0.0001 dB |
+| -30 dBm | 23.680 dB | | | +0.0000 dB |
+| -25 dBm | 23.033 dB | 23.268 dB | -0.236 dB | +0.0000 / -0.0007 dB |
+| -24 dBm | 22.806 dB | | | +0.0000 dB |
+| -23 dBm | 22.536 dB | | | +0.0001 dB |
+| -22 dBm | 22.214 dB | | | +0.0000 dB |
+| -21 dBm | 21.836 dB | | | +0.0001 dB |
+| -20 dBm | 21.398 dB | 21.610 dB | -0.212 dB | -0.0000 / -0.0237 dB |
+| -15 dBm | 18.251 dB | 17.520 dB | +0.731 dB | -0.0000 / +0.0464 dB |
+| -10 dBm | 13.898 dB | | | +0.0001 dB |
+| -5 dBm | 9.072 dB | 6.409 dB | +2.664 dB | +0.0000 / -0.0494 dB |
 
 | Input 1 dB compression | Value |
 |---|---|
-| Model | -24.77 dBm |
+| Model | -24.72 dBm |
 | Transistors, interpolated between their levels | -23.74 dBm |
 
 ![Gain against input power at tt](model_compression.png)
@@ -165,26 +165,26 @@ An 8 GHz tone runs through the model from -40 to -5 dBm of available source powe
 
 | Run | Time points | Time |
 |---|---|---|
-| train | 779272 | 292.2 s |
-| pulse | 1047 and 126041 | 21.2 s |
+| train | 779335 | 248.6 s |
+| pulse | 1047 and 126041 | 18.6 s |
 | response | 281 | 0.2 s |
 | tone_model_-40dbm | 2044 | 0.4 s |
-| tone_model_-35dbm | 2078 | 0.5 s |
+| tone_model_-35dbm | 2078 | 0.4 s |
 | tone_model_-30dbm | 2092 | 0.4 s |
-| tone_model_-25dbm | 2100 | 0.5 s |
-| tone_model_-20dbm | 2218 | 0.6 s |
-| tone_model_-15dbm | 2596 | 0.5 s |
-| tone_model_-10dbm | 3280 | 0.6 s |
-| tone_model_-5dbm | 3651 | 0.8 s |
-| tone_model_-24dbm | 2104 | 0.4 s |
+| tone_model_-25dbm | 2100 | 0.4 s |
+| tone_model_-20dbm | 2215 | 0.5 s |
+| tone_model_-15dbm | 2595 | 0.6 s |
+| tone_model_-10dbm | 3279 | 0.9 s |
+| tone_model_-5dbm | 3649 | 0.9 s |
+| tone_model_-24dbm | 2104 | 0.5 s |
 | tone_model_-23dbm | 2112 | 0.4 s |
-| tone_model_-22dbm | 2126 | 0.4 s |
-| tone_model_-21dbm | 2153 | 0.4 s |
-| tone_macro_-40dbm | 2123 | 44.9 s |
-| tone_macro_-25dbm | 2107 | 43.9 s |
-| tone_macro_-20dbm | 3289 | 78.8 s |
-| tone_macro_-15dbm | 7408 | 167.1 s |
-| tone_macro_-5dbm | 12039 | 220.5 s |
+| tone_model_-22dbm | 2125 | 0.4 s |
+| tone_model_-21dbm | 2152 | 0.5 s |
+| tone_macro_-40dbm | 2123 | 37.6 s |
+| tone_macro_-25dbm | 2107 | 36.5 s |
+| tone_macro_-20dbm | 3289 | 71.4 s |
+| tone_macro_-15dbm | 7408 | 163.6 s |
+| tone_macro_-5dbm | 12039 | 239.3 s |
 
 ## Using the model in a receiver simulation
 
