@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy import signal, special
 
 BOLTZMANN = 1.380649e-23
 NOISE_REFERENCE_K = 290.0
@@ -10,6 +11,14 @@ ZERO_CELSIUS_K = 273.15
 
 # Third-order products below this share of their tone are numerical noise
 PRODUCT_FLOOR = 1e-7
+
+# Uniform grid for the envelope and the correlation, and the largest lag searched
+RESAMPLE_STEP = 0.5e-12
+MAX_LAG = 0.5e-9
+# Share of its greatest value above which the envelope counts as its top
+ENVELOPE_TOP = 0.6
+# Gain drop that marks the compression point
+COMPRESSION_DROP = 1.0
 
 # Band edges may sit a rounding step outside the swept points
 EDGE_TOLERANCE = 1e-9
@@ -395,7 +404,7 @@ def iip3_dbm(time, v_out, emf, f_low, f_high, window, r_source=50.0):
     drive = 0.5 * (tone_amplitude(time, emf, f_low, start, stop) + tone_amplitude(time, emf, f_high, start, stop))
     if drive <= 0.0:
         raise ValueError("the source holds no tone")
-    p_in_dbm = 10.0 * math.log10(drive**2 / (8.0 * r_source) / 1e-3)
+    p_in_dbm = available_power_dbm(drive, r_source)
 
     sides = {}
     for side, tone, product in (("low", f_low, 2 * f_low - f_high), ("high", f_high, 2 * f_high - f_low)):
@@ -406,3 +415,135 @@ def iip3_dbm(time, v_out, emf, f_low, f_high, window, r_source=50.0):
         sides[side] = p_in_dbm + 10.0 * math.log10(fundamental / intermodulation)
     side = min(sides, key=sides.get)
     return sides[side], side
+
+
+# Pulse and tone records
+
+def pulse_energy(amplitude, sigma):
+    """Energy (V^2 s) of amplitude*cos(w t)*exp(-t^2/(2 sigma^2)) for a carrier of many cycles per sigma."""
+    return amplitude**2 * sigma * math.sqrt(math.pi) / 2.0
+
+
+def window_energy(time, values, window):
+    """Integral of values^2 over a window, on a possibly uneven grid."""
+    time, values = _time_data(time, values, "values")
+    return _window_energy(time, values, window, "window")
+
+
+def envelope_peak(time, values, window, step=RESAMPLE_STEP):
+    """Time and height of the envelope's peak inside a window.
+
+    The envelope is the magnitude of the analytic signal on a uniform grid. A parabola fitted to its logarithm
+    over the top, where it exceeds ENVELOPE_TOP of its greatest value, gives the peak; that smooths the ripple
+    which linear interpolation of the carrier leaves on the envelope.
+    """
+    time, values = _time_data(time, values, "values")
+    start, stop = _window(time, window, "window")
+    step = _scalar("step", step, positive=True)
+    grid = np.arange(start, stop, step)
+    if grid.size < 16:
+        raise ValueError("the window holds fewer than 16 grid steps")
+    envelope = np.abs(signal.hilbert(np.interp(grid, time, values)))
+    greatest = int(np.argmax(envelope))
+    if envelope[greatest] <= 0.0:
+        raise ValueError("the waveform is zero over the window")
+    # The contiguous top around the greatest value
+    low = greatest
+    while low > 0 and envelope[low - 1] > ENVELOPE_TOP * envelope[greatest]:
+        low -= 1
+    high = greatest
+    while high < grid.size - 1 and envelope[high + 1] > ENVELOPE_TOP * envelope[greatest]:
+        high += 1
+    if low == 0 or high == grid.size - 1 or high - low < 4:
+        raise ValueError("the envelope peaks at the edge of the window or has no top")
+    centre = grid[greatest]
+    curve = np.polyfit((grid[low : high + 1] - centre) / step, np.log(envelope[low : high + 1]), 2)
+    if curve[0] >= 0.0:
+        raise ValueError("the envelope has no peak")
+    offset = -curve[1] / (2.0 * curve[0])
+    return float(centre + offset * step), float(np.exp(np.polyval(curve, offset)))
+
+
+def correlation(time_a, a, time_b, b, window, max_lag=MAX_LAG, step=RESAMPLE_STEP):
+    """Normalised correlation of two waveforms over a window: at zero lag, the best, and the best lag.
+
+    A positive lag means that b comes later than a.
+    """
+    time_a, a = _time_data(time_a, a, "a")
+    time_b, b = _time_data(time_b, b, "b")
+    start, stop = _window(time_a, window, "window")
+    _window(time_b, window, "window")
+    grid = np.arange(start, stop, step)
+    first = np.interp(grid, time_a, a)
+    second = np.interp(grid, time_b, b)
+    norm = math.sqrt(float(np.sum(first**2)) * float(np.sum(second**2)))
+    if norm == 0.0:
+        raise ValueError("a waveform is zero over the window")
+    full = signal.correlate(second, first, mode="full", method="fft") / norm
+    lags = (np.arange(full.size) - (grid.size - 1)) * step
+    inside = np.abs(lags) <= max_lag
+    best = int(np.flatnonzero(inside)[np.argmax(full[inside])])
+    zero = float(np.sum(first * second) / norm)
+    return zero, float(full[best]), float(lags[best])
+
+
+def available_power_dbm(emf_amplitude, r_source=50.0):
+    """Available power of a sine EMF of the given amplitude behind r_source, in dBm."""
+    emf_amplitude = _scalar("emf_amplitude", emf_amplitude, positive=True)
+    r_source = _scalar("r_source", r_source, positive=True)
+    return 10.0 * math.log10(emf_amplitude**2 / (8.0 * r_source) / 1e-3)
+
+
+def tone_gain(time, vout, emf, f_tone, window):
+    """Available power (dBm), gain vout / (emf / 2) (dB), and the gain's change from the window's first half to its second (dB)."""
+    time, vout = _time_data(time, vout, "vout")
+    emf = _vector("emf", emf)
+    _same_length("time", time, "emf", emf)
+    start, stop = _window(time, window, "window")
+    middle = 0.5 * (start + stop)
+    drive = tone_amplitude(time, emf, f_tone, start, stop)
+    if drive <= 0.0:
+        raise ValueError("the source holds no tone")
+    output = tone_amplitude(time, vout, f_tone, start, stop)
+    if output <= 1e-9 * drive:
+        raise ValueError("the output holds no tone")
+    halves = [tone_amplitude(time, vout, f_tone, a, b) / tone_amplitude(time, emf, f_tone, a, b)
+              for a, b in ((start, middle), (middle, stop))]
+    return (available_power_dbm(drive), 20.0 * math.log10(2.0 * output / drive),
+            20.0 * math.log10(halves[1] / halves[0]))
+
+
+def compression_point(power_dbm, gain_db, drop=COMPRESSION_DROP):
+    """Input power at which the gain has fallen by drop below the gain at the lowest power, by linear interpolation."""
+    power = _vector("power_dbm", power_dbm)
+    gain = _vector("gain_db", gain_db)
+    _same_length("power_dbm", power, "gain_db", gain)
+    _increasing("power_dbm", power)
+    drop = _scalar("drop", drop, positive=True)
+    level = gain[0] - drop
+    below = np.flatnonzero(gain <= level)
+    if below.size == 0:
+        raise ValueError(f"the gain never falls {drop:g} dB below its first value")
+    index = int(below[0])
+    p0, p1, g0, g1 = power[index - 1], power[index], gain[index - 1], gain[index]
+    return float(p0 + (level - g0) * (p1 - p0) / (g1 - g0))
+
+
+def response_pulse_gain_db(freq, h, carrier, sigma):
+    """Energy gain of a Gaussian pulse on a carrier through h(freq), and the share of the pulse's spectrum inside the sweep.
+
+    The pulse energy spectrum is proportional to exp(-(2 pi sigma (f - carrier))^2); the image at -carrier is left out.
+    """
+    freq = _vector("freq", freq)
+    _increasing("freq", freq)
+    h = _vector("h", h, complex)
+    _same_length("freq", freq, "h", h)
+    carrier = _scalar("carrier", carrier, positive=True)
+    sigma = _scalar("sigma", sigma, positive=True)
+    scale = 2.0 * math.pi * sigma
+    weight = np.exp(-((scale * (freq - carrier)) ** 2))
+    total = float(np.trapezoid(weight, freq))
+    if total <= 0.0:
+        raise ValueError("the sweep misses the pulse spectrum")
+    share = 0.5 * (special.erf(scale * (freq[-1] - carrier)) - special.erf(scale * (freq[0] - carrier)))
+    return 10.0 * math.log10(float(np.trapezoid(np.abs(h) ** 2 * weight, freq)) / total), float(share)

@@ -10,7 +10,6 @@ import sys
 import time as clock
 
 import numpy as np
-from scipy import signal, special
 
 from orthoband import extract, ngspice, post
 from orthoband.wrdata import read_wrdata
@@ -21,7 +20,6 @@ CONFIG = "signoff/orthoband.toml"
 CORNER = "tt"
 
 F_TONE = 8e9
-R_SOURCE = 50.0
 
 # Pulse train: windows around each pulse centre; short, so that an early pulse's windows miss the enable edges
 TRAIN_IN = (-2e-9, 2e-9)
@@ -34,18 +32,12 @@ PULSE_CENTRE = 120e-9
 PULSE_SIGMA = 0.2e-9
 PULSE_WINDOW = post.PULSE_WINDOWS[0]
 PLOT_SPAN = (119e-9, 122e-9)
-# Uniform grid for the envelope and the correlation, and the largest lag searched
-RESAMPLE_STEP = 0.5e-12
-MAX_LAG = 0.5e-9
-# Share of its greatest value above which the envelope counts as its top
-ENVELOPE_TOP = 0.6
 
 # Compression: 5 dB steps over the range, 1 dB steps inside the step where the gain first falls 1 dB
 MODEL_LEVELS = tuple(range(-40, -4, 5))
 FINE_STEP = 1
 MACRO_LEVELS = (-40, -25, -20, -15, -5)
 TONE_WINDOW = (3e-9, 6e-9)
-COMPRESSION_DROP = 1.0
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -88,138 +80,6 @@ def set_param(text, name, value):
     if len(matches) != 1:
         raise ValueError(f"parameter {name} is set {len(matches)} times in the deck, expected once")
     return pattern.sub(lambda match: f"{match.group(1)}{value:g}", text)
-
-
-# Measures
-
-def pulse_energy(amplitude, sigma):
-    """Energy (V^2 s) of amplitude*cos(w t)*exp(-t^2/(2 sigma^2)) for a carrier of many cycles per sigma."""
-    return amplitude**2 * sigma * math.sqrt(math.pi) / 2.0
-
-
-def pulse_energy_in(time, values, window):
-    """Integral of values^2 over a window."""
-    time, values = extract._time_data(time, values, "values")
-    return extract._window_energy(time, values, window, "window")
-
-
-def envelope_peak(time, values, window, step=RESAMPLE_STEP):
-    """Time and height of the envelope's peak inside a window.
-
-    The envelope is the magnitude of the analytic signal on a uniform grid. A parabola fitted to its logarithm
-    over the top, where it exceeds ENVELOPE_TOP of its greatest value, gives the peak; that smooths the ripple
-    which linear interpolation of the carrier leaves on the envelope.
-    """
-    time, values = extract._time_data(time, values, "values")
-    start, stop = extract._window(time, window, "window")
-    step = extract._scalar("step", step, positive=True)
-    grid = np.arange(start, stop, step)
-    if grid.size < 16:
-        raise ValueError("the window holds fewer than 16 grid steps")
-    envelope = np.abs(signal.hilbert(np.interp(grid, time, values)))
-    greatest = int(np.argmax(envelope))
-    if envelope[greatest] <= 0.0:
-        raise ValueError("the waveform is zero over the window")
-    # The contiguous top around the greatest value
-    low = greatest
-    while low > 0 and envelope[low - 1] > ENVELOPE_TOP * envelope[greatest]:
-        low -= 1
-    high = greatest
-    while high < grid.size - 1 and envelope[high + 1] > ENVELOPE_TOP * envelope[greatest]:
-        high += 1
-    if low == 0 or high == grid.size - 1 or high - low < 4:
-        raise ValueError("the envelope peaks at the edge of the window or has no top")
-    centre = grid[greatest]
-    curve = np.polyfit((grid[low : high + 1] - centre) / step, np.log(envelope[low : high + 1]), 2)
-    if curve[0] >= 0.0:
-        raise ValueError("the envelope has no peak")
-    offset = -curve[1] / (2.0 * curve[0])
-    return float(centre + offset * step), float(np.exp(np.polyval(curve, offset)))
-
-
-def correlation(time_a, a, time_b, b, window, max_lag=MAX_LAG, step=RESAMPLE_STEP):
-    """Normalised correlation of two waveforms over a window: at zero lag, the best, and the best lag.
-
-    A positive lag means that b comes later than a.
-    """
-    time_a, a = extract._time_data(time_a, a, "a")
-    time_b, b = extract._time_data(time_b, b, "b")
-    start, stop = extract._window(time_a, window, "window")
-    extract._window(time_b, window, "window")
-    grid = np.arange(start, stop, step)
-    first = np.interp(grid, time_a, a)
-    second = np.interp(grid, time_b, b)
-    norm = math.sqrt(float(np.sum(first**2)) * float(np.sum(second**2)))
-    if norm == 0.0:
-        raise ValueError("a waveform is zero over the window")
-    full = signal.correlate(second, first, mode="full", method="fft") / norm
-    lags = (np.arange(full.size) - (grid.size - 1)) * step
-    inside = np.abs(lags) <= max_lag
-    best = int(np.flatnonzero(inside)[np.argmax(full[inside])])
-    zero = float(np.sum(first * second) / norm)
-    return zero, float(full[best]), float(lags[best])
-
-
-def available_power_dbm(emf_amplitude, r_source=R_SOURCE):
-    """Available power of a sine EMF of the given amplitude behind r_source, in dBm."""
-    emf_amplitude = extract._scalar("emf_amplitude", emf_amplitude, positive=True)
-    r_source = extract._scalar("r_source", r_source, positive=True)
-    return 10.0 * math.log10(emf_amplitude**2 / (8.0 * r_source) / 1e-3)
-
-
-def tone_gain(time, vout, emf, f_tone, window):
-    """Available power (dBm), gain vout / (emf / 2) (dB), and the gain's change from the window's first half to its second (dB)."""
-    time, vout = extract._time_data(time, vout, "vout")
-    emf = extract._vector("emf", emf)
-    extract._same_length("time", time, "emf", emf)
-    start, stop = extract._window(time, window, "window")
-    middle = 0.5 * (start + stop)
-    drive = extract.tone_amplitude(time, emf, f_tone, start, stop)
-    if drive <= 0.0:
-        raise ValueError("the source holds no tone")
-    output = extract.tone_amplitude(time, vout, f_tone, start, stop)
-    if output <= 1e-9 * drive:
-        raise ValueError("the output holds no tone")
-    halves = [extract.tone_amplitude(time, vout, f_tone, a, b) / extract.tone_amplitude(time, emf, f_tone, a, b)
-              for a, b in ((start, middle), (middle, stop))]
-    return (available_power_dbm(drive), 20.0 * math.log10(2.0 * output / drive),
-            20.0 * math.log10(halves[1] / halves[0]))
-
-
-def compression_point(power_dbm, gain_db, drop=COMPRESSION_DROP):
-    """Input power at which the gain has fallen by drop below the gain at the lowest power, by linear interpolation."""
-    power = extract._vector("power_dbm", power_dbm)
-    gain = extract._vector("gain_db", gain_db)
-    extract._same_length("power_dbm", power, "gain_db", gain)
-    extract._increasing("power_dbm", power)
-    drop = extract._scalar("drop", drop, positive=True)
-    level = gain[0] - drop
-    below = np.flatnonzero(gain <= level)
-    if below.size == 0:
-        raise ValueError(f"the gain never falls {drop:g} dB below its first value")
-    index = int(below[0])
-    p0, p1, g0, g1 = power[index - 1], power[index], gain[index - 1], gain[index]
-    return float(p0 + (level - g0) * (p1 - p0) / (g1 - g0))
-
-
-def response_pulse_gain_db(freq, h, carrier, sigma):
-    """Energy gain of a Gaussian pulse on a carrier through h(freq), and the share of the pulse's spectrum inside the sweep.
-
-    The pulse energy spectrum is proportional to exp(-(2 pi sigma (f - carrier))^2); the image at -carrier is left out.
-    """
-    freq = extract._vector("freq", freq)
-    extract._increasing("freq", freq)
-    h = extract._vector("h", h, complex)
-    extract._same_length("freq", freq, "h", h)
-    carrier = extract._scalar("carrier", carrier, positive=True)
-    sigma = extract._scalar("sigma", sigma, positive=True)
-    scale = 2.0 * math.pi * sigma
-    weight = np.exp(-((scale * (freq - carrier)) ** 2))
-    total = float(np.trapezoid(weight, freq))
-    if total <= 0.0:
-        raise ValueError("the sweep misses the pulse spectrum")
-    share = 0.5 * (special.erf(scale * (freq[-1] - carrier)) - special.erf(scale * (freq[0] - carrier)))
-    return 10.0 * math.log10(float(np.trapezoid(np.abs(h) ** 2 * weight, freq)) / total), float(share)
 
 
 # Runs
@@ -305,9 +165,9 @@ def record_train(folder, fit_folder, runs):
         raise RecordError(f"the record ends at {time[-1]:g} s, the schedule at {stop:g} s")
 
     # Every scheduled pulse and no other
-    single = pulse_energy(schedule["amplitude"] / 2, schedule["sigma"])
+    single = extract.pulse_energy(schedule["amplitude"] / 2, schedule["sigma"])
     expected = windows * count + len(early)
-    found = pulse_energy_in(time, data["vin_half"], (time[0], time[-1])) / single
+    found = extract.window_energy(time, data["vin_half"], (time[0], time[-1])) / single
     print(f"records: train holds {found:.2f} pulses of input energy, {expected} scheduled", flush=True)
     if abs(found - expected) > PULSE_ENERGY_TOLERANCE * expected:
         raise RecordError(f"the input holds {found:.2f} pulses of energy, the schedule {expected}")
@@ -317,7 +177,7 @@ def record_train(folder, fit_folder, runs):
     def gain(centre):
         window_in = (centre + TRAIN_IN[0], centre + TRAIN_IN[1])
         window_out = (centre + TRAIN_OUT[0], centre + TRAIN_OUT[1])
-        energy = pulse_energy_in(time, data["vin_half"], window_in)
+        energy = extract.window_energy(time, data["vin_half"], window_in)
         if abs(energy / single - 1) > PULSE_ENERGY_TOLERANCE:
             raise RecordError(f"the input pulse at {centre * 1e9:.1f} ns holds {energy / single:.3f} of the expected energy")
         return extract.pulse_gain_db(time, signal_out, data["vin_half"], window_out, window_in)
@@ -359,17 +219,17 @@ def record_pulse(folder, fit_folder, transistor_folder, runs):
     result = {"model": model, "transistors": transistors}
     for name, data in (("model", model), ("transistors", transistors)):
         result[f"{name}_gain"] = post.pulse_gains(data, post.PULSE_WINDOWS)[0]
-        result[f"{name}_peak"], _ = envelope_peak(data["time"], baseline_removed(data), PULSE_WINDOW["out"])
+        result[f"{name}_peak"], _ = extract.envelope_peak(data["time"], baseline_removed(data), PULSE_WINDOW["out"])
     result["fine_gain"] = post.pulse_gains(fine, post.PULSE_WINDOWS)[0]
-    result["zero_lag"], result["best"], result["lag"] = correlation(
+    result["zero_lag"], result["best"], result["lag"] = extract.correlation(
         transistors["time"], baseline_removed(transistors), model["time"], baseline_removed(model), PULSE_WINDOW["out"])
-    result["predicted"], result["share"] = response_pulse_gain_db(response["freq"], response["h"], F_TONE, PULSE_SIGMA)
+    result["predicted"], result["share"] = extract.response_pulse_gain_db(response["freq"], response["h"], F_TONE, PULSE_SIGMA)
     result["model_tone_ac"] = 20 * math.log10(abs(np.interp(F_TONE, response["freq"], response["h"])))
 
     # The fit run's comparison sweeps, both over the same band
     for name, file_name in (("model", "model.txt"), ("transistors", "macro.txt")):
         sweep = read_wrdata(fit_folder / file_name, ["freq", "h.re", "h.im"])
-        result[f"{name}_predicted_band"], result["band_share"] = response_pulse_gain_db(
+        result[f"{name}_predicted_band"], result["band_share"] = extract.response_pulse_gain_db(
             sweep["freq"], sweep["h"], F_TONE, PULSE_SIGMA)
         result["band"] = (sweep["freq"][0], sweep["freq"][-1])
         if name == "transistors":
@@ -387,7 +247,7 @@ def tone_runs(name, levels, folder, fit_folder, runs):
     for level in levels:
         run = run_folder(folder / f"{name}_{level}dbm", fit_folder)
         data = simulate(set_param(text, "power_dbm", level), f"{name}_{level}dbm", run, "tone.txt", ["time", "vout", "emf"], runs)
-        power, gain, drift = tone_gain(data["time"], data["vout"], data["emf"], F_TONE, TONE_WINDOW)
+        power, gain, drift = extract.tone_gain(data["time"], data["vout"], data["emf"], F_TONE, TONE_WINDOW)
         points[level] = {"power": power, "gain": gain, "drift": drift}
         print(f"records: {name} at {level} dBm: gain {gain:.3f} dB, change over the window {drift:+.4f} dB", flush=True)
     return points
@@ -401,18 +261,18 @@ def ordered(points):
 def record_compression(folder, fit_folder, runs):
     model = tone_runs("tone_model", MODEL_LEVELS, folder, fit_folder, runs)
     levels, gains = ordered(model)
-    below = np.flatnonzero(gains <= gains[0] - COMPRESSION_DROP)
+    below = np.flatnonzero(gains <= gains[0] - extract.COMPRESSION_DROP)
     if below.size:
         low, high = int(levels[below[0] - 1]), int(levels[below[0]])
         model.update(tone_runs("tone_model", range(low + FINE_STEP, high, FINE_STEP), folder, fit_folder, runs))
     levels, gains = ordered(model)
-    result = {"model": model, "model_p1db": compression_point(levels, gains)}
+    result = {"model": model, "model_p1db": extract.compression_point(levels, gains)}
     print(f"records: model input 1 dB compression {result['model_p1db']:.2f} dBm", flush=True)
 
     macro = tone_runs("tone_macro", MACRO_LEVELS, folder, fit_folder, runs)
     result["macro"] = macro
     try:
-        result["macro_p1db"] = compression_point(*ordered(macro))
+        result["macro_p1db"] = extract.compression_point(*ordered(macro))
     except ValueError as error:
         result["macro_p1db"] = None
         print(f"records: transistors: {error}", flush=True)

@@ -38,6 +38,19 @@ The band is 6.5 to 9.5 GHz for gain, S11, noise figure and group delay. mu is ta
 | `pulse_gain_db(time, v_out, v_in_half, window_out, window_in)` | 10·log10 of the output over the input pulse energy |
 | `iip3_dbm(time, v_out, emf, f_low, f_high, window)` | input intercept in dBm from the lower of the two third-order products, and its side |
 
+The model's long records (`make model`, `doc/model.md`) use these as well:
+
+| Function | Returns |
+|---|---|
+| `available_power_dbm(emf_amplitude, r_source)` | available power of a sine EMF behind r_source, in dBm; `iip3_dbm` takes its input power from it |
+| `pulse_energy(amplitude, sigma)` | energy of a Gaussian pulse on a carrier of many cycles per sigma |
+| `window_energy(time, values, window)` | integral of values² over a window |
+| `envelope_peak(time, values, window)` | time and height of the envelope's peak, from a parabola fitted to the logarithm of its top |
+| `correlation(time_a, a, time_b, b, window)` | normalised correlation at zero lag, the best within 0.5 ns, and its lag |
+| `tone_gain(time, vout, emf, f_tone, window)` | available power, gain against half the EMF, and the gain's change between the window's halves |
+| `compression_point(power_dbm, gain_db)` | input power where the gain has fallen 1 dB below its value at the lowest power |
+| `response_pulse_gain_db(freq, h, carrier, sigma)` | pulse energy gain predicted from an AC response, and the share of the pulse spectrum inside the sweep |
+
 ngspice's `inoise_spectrum` includes the source resistor's noise at the simulation temperature. The noise factor is defined for a source at 290 K, so `noise_figure_db` replaces 4kTR by 4k·290·R. At 85 C this reads 0.37 dB above the plain ratio of inoise² to 4kTR for a 30 ohm series resistor behind 50 ohm, as `tests/test_noise.py` and `tests/test_ngspice_cases.py` check.
 
 The pulse post script removes the output's bias level, the mean over a quiet window before each pulse, before it integrates.
