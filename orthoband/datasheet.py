@@ -55,7 +55,7 @@ PORTS = """\
 |---|---|---|
 | `rfin` | input | RF input at the pad, fed from the 50 ohm source through the bond wire |
 | `vout` | output | RF output into the detector input pair |
-| `iref` | input | 50 µA reference current, sunk by the mirror and opened in power-down |
+| `iref` | input | 50 µA reference current, sunk by the mirror; keep it flowing at all times, power-down included, since with it opened while the macro is off the wake-up supply current row fails with tpre 1 |
 | `clk` | input | 124.8 MHz sequencer clock |
 | `rst_n` | input | asynchronous reset, active low |
 | `en` | input | enable request, launched on a rising clk edge |
@@ -65,11 +65,11 @@ PORTS = """\
 | `vss` | ground | one ground for core, sequencer and substrate |"""
 
 CONDITIONS = """\
-You supply `vdda` and `vddd` from 1.08 to 1.32 V, sink 50 µA into `iref`, and run `clk` at
-124.8 MHz. The RF input sees a 50 ohm source through the bond wire (0.5 nH) and the 60 fF pad, and
-`vout` drives the detector's high-impedance input pair directly. Raise `en` on a rising `clk` edge
-and wait for `rdy` before you rely on the output; `tpre1` and `tpre0` set the precharge to 1 to 4
-clock cycles. The benches simulate the macro at the four corners below."""
+You supply `vdda` and `vddd` from 1.08 to 1.32 V, sink 50 µA into `iref` at all times, power-down
+included, and run `clk` at 124.8 MHz. The RF input sees a 50 ohm source through the bond wire
+(0.5 nH) and the 60 fF pad, and `vout` drives the detector's high-impedance input pair directly.
+Raise `en` on a rising `clk` edge and wait for `rdy` before you rely on the output; `tpre1` and
+`tpre0` set the precharge to 1 to 4 clock cycles. The benches simulate the macro at the four corners below."""
 
 MODEL = """\
 `model/orthoband_lna.va` stands in for the enabled macro in a receiver simulation: the input
@@ -646,7 +646,9 @@ def document(out, extracted, schematic, corners, rows, figures, touchstone_folde
         "",
         f"Every other row comes from the extracted run {ext}. The loop, mirror and op benches open the circuit "
         "inside the core or probe its devices, so they run on the schematic. A row swept over tpre or drawn over "
-        "mismatch samples shows its worst value at each corner, and a dash marks a corner at which the row is not run.",
+        "mismatch samples shows its worst value at each corner, and a dash marks a corner at which the row is not run. "
+        "The supply power and power-down rows count the current of `vdda` and `vddd`; the reference's 50 µA flows "
+        "into `iref` beside it.",
         "",
         others,
         "",
