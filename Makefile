@@ -102,13 +102,14 @@ model: $(VENV)/installed logic layout
 	$(PYTHON) -m orthoband.records --out $(RECORDS)
 
 # Datasheet from the last signoff run of the macro (make check), with the RF benches again on the schematic
-# A missing run is made first; the generator stops on any missing record or value.
+# A missing run is made first; the generator stops on any missing record or value. The schematic
+# run misses the open rows as the extracted one does, so its exit status does not stop the datasheet.
 DATASHEET_RUN ?= build/signoff/orthoband
 DATASHEET_SCHEMATIC ?= build/signoff/datasheet_schematic
 datasheet: $(VENV)/installed logic layout
 	@test -f $(DATASHEET_RUN)/report.json || { echo "datasheet: no run in $(DATASHEET_RUN), running signoff run $(CONFIG)"; \
 		signoff run $(CONFIG) || echo "datasheet: signoff run ended without a pass; the generator checks its records"; }
-	signoff sim $(CONFIG) ac sp noise --corner tt,ss_hot,ss_cold,ff_hot --schematic --samples 0 --out $(DATASHEET_SCHEMATIC)
+	-signoff sim $(CONFIG) ac sp noise --corner tt,ss_hot,ss_cold,ff_hot --schematic --samples 0 --out $(DATASHEET_SCHEMATIC)
 	$(PYTHON) -m orthoband.datasheet $(DATASHEET_RUN) $(DATASHEET_SCHEMATIC) --out doc/datasheet.md --plots doc/datasheet --touchstone build/datasheet
 
 # Extractor tests and the sequencer's RTL and flow netlist benches

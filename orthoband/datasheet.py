@@ -647,6 +647,8 @@ def document(out, extracted, schematic, corners, rows, figures, touchstone_folde
         f"Every other row comes from the extracted run {ext}. The loop, mirror and op benches open the circuit "
         "inside the core or probe its devices, so they run on the schematic. A row swept over tpre or drawn over "
         "mismatch samples shows its worst value at each corner, and a dash marks a corner at which the row is not run. "
+        "A row run at every supply and temperature corner of the range shows under tt, ss_hot and ff_hot its worst "
+        "over 1.08 to 1.32 V and -40 to 85 C at that process, so ss_hot stands for ss_cold too. "
         "The supply power and power-down rows count the current of `vdda` and `vddd`; the reference's 50 µA flows "
         "into `iref` beside it.",
         "",
