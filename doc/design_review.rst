@@ -219,8 +219,8 @@ Review of the signed-off macro
 
 The macro as first signed off was read as a whole, and held-out cases were run
 on its extracted core at legal operating points between the named corners.
-Findings W1 to W8 came from that review, and P1 from the package spread that
-W3 asked for.
+Findings W1 to W8 came from that review, P1 from the package spread that W3
+asked for, and P2 from a wake-up run with the reference opened in power-down.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +326,10 @@ W3 asked for.
      - Open: recover gain at ss_hot, or bound the bond length and the
        detector's input wiring in the assembly specification.
      - ``make package``
+   * - P2
+     - The port tables said that ``iref`` is opened in power-down; opened so,
+       the reference leaves vb1 and g1 low and the wake-up current row fails
+       with tpre 1.
+     - minor
+     - The documents require the reference at all times.
+     - port tables; no bench opens it

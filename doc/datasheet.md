@@ -33,7 +33,7 @@ headers and capacitors) is drawn; the inductors stay lumped outside it.
 |---|---|---|
 | `rfin` | input | RF input at the pad, fed from the 50 ohm source through the bond wire |
 | `vout` | output | RF output into the detector input pair |
-| `iref` | input | 50 µA reference current, sunk by the mirror and opened in power-down |
+| `iref` | input | 50 µA reference current, sunk by the mirror; keep it flowing at all times, power-down included, since with it opened while the macro is off the wake-up supply current row fails with tpre 1 |
 | `clk` | input | 124.8 MHz sequencer clock |
 | `rst_n` | input | asynchronous reset, active low |
 | `en` | input | enable request, launched on a rising clk edge |
@@ -44,11 +44,11 @@ headers and capacitors) is drawn; the inductors stay lumped outside it.
 
 ## Operating conditions
 
-You supply `vdda` and `vddd` from 1.08 to 1.32 V, sink 50 µA into `iref`, and run `clk` at
-124.8 MHz. The RF input sees a 50 ohm source through the bond wire (0.5 nH) and the 60 fF pad, and
-`vout` drives the detector's high-impedance input pair directly. Raise `en` on a rising `clk` edge
-and wait for `rdy` before you rely on the output; `tpre1` and `tpre0` set the precharge to 1 to 4
-clock cycles. The benches simulate the macro at the four corners below.
+You supply `vdda` and `vddd` from 1.08 to 1.32 V, sink 50 µA into `iref` at all times, power-down
+included, and run `clk` at 124.8 MHz. The RF input sees a 50 ohm source through the bond wire
+(0.5 nH) and the 60 fF pad, and `vout` drives the detector's high-impedance input pair directly.
+Raise `en` on a rising `clk` edge and wait for `rdy` before you rely on the output; `tpre1` and
+`tpre0` set the precharge to 1 to 4 clock cycles. The benches simulate the macro at the four corners below.
 
 | Corner | Process | vdda, vddd | Temperature | Passives (res, cap) |
 |---|---|---|---|---|
@@ -63,46 +63,53 @@ The extracted figures come from the run `build/signoff/orthoband`, in which lna_
 
 | Row | Limit | Core | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, vout over half the source EMF, 6.5 to 9.5 GHz | ≥ 18 dB | schematic | 23.53 | 21.05 | 22.63 | 23.60 | met |
-| Voltage gain, vout over half the source EMF, 6.5 to 9.5 GHz | ≥ 18 dB | extracted | 20.86 | 19.31 | 20.43 | 20.87 | met |
-| Noise figure from .noise, 6.5 to 9.5 GHz | ≤ 5.5 dB | schematic | 3.014 | 3.893 | 2.533 | 3.520 | met |
-| Noise figure from .noise, 6.5 to 9.5 GHz | ≤ 5.5 dB | extracted | 3.046 | 3.795 | 2.544 | 3.575 | met |
-| Input reflection S11, 6.5 to 9.5 GHz | ≤ -7 dB | schematic | -10.78 | -10.36 | -11.26 | -10.78 | met |
-| Input reflection S11, 6.5 to 9.5 GHz | ≤ -7 dB | extracted | -11.41 | -10.83 | -11.45 | -11.33 | met |
-| Group delay variation, 6.5 to 9.5 GHz | ≤ 60 ps | schematic | 16.00 | 25.49 | 24.66 | 11.07 | met |
-| Group delay variation, 6.5 to 9.5 GHz | ≤ 60 ps | extracted | 28.16 | 36.16 | 33.62 | 27.54 | met |
-| Least mu of the core with its lumped inductors, 0.1 to 20 GHz | ≥ 1 | schematic | 1.060 | 1.081 | 1.057 | 1.073 | met |
-| Least mu of the core with its lumped inductors, 0.1 to 20 GHz | ≥ 1 | extracted | 1.057 | 1.078 | 1.053 | 1.066 | met |
+| Voltage gain, vout over half the source EMF, 6.5 to 9.5 GHz | ≥ 18 dB | schematic | 23.51 | 21.19 | 22.53 | 23.67 | met |
+| Voltage gain, vout over half the source EMF, 6.5 to 9.5 GHz | ≥ 18 dB | extracted | 20.50 | 19.10 | 20.05 | 20.57 | met |
+| Noise figure from .noise, 6.5 to 9.5 GHz | ≤ 5.5 dB | schematic | 2.970 | 3.794 | 2.512 | 3.442 | met |
+| Noise figure from .noise, 6.5 to 9.5 GHz | ≤ 5.5 dB | extracted | 3.121 | 3.848 | 2.622 | 3.628 | met |
+| Input reflection S11, 6.5 to 9.5 GHz | ≤ -7 dB | schematic | -10.66 | -10.26 | -11.18 | -10.57 | met |
+| Input reflection S11, 6.5 to 9.5 GHz | ≤ -7 dB | extracted | -10.44 | -9.628 | -10.08 | -10.42 | met |
+| Group delay variation, 6.5 to 9.5 GHz | ≤ 60 ps | schematic | 15.31 | 24.43 | 24.01 | 10.51 | met |
+| Group delay variation, 6.5 to 9.5 GHz | ≤ 60 ps | extracted | 28.62 | 36.09 | 34.49 | 28.11 | met |
+| Least mu of the core with its lumped inductors, 0.1 to 20 GHz | ≥ 1 | schematic | 1.059 | 1.078 | 1.053 | 1.073 | met |
+| Least mu of the core with its lumped inductors, 0.1 to 20 GHz | ≥ 1 | extracted | 1.056 | 1.077 | 1.051 | 1.067 | met |
 
 signoff's own table says "on the schematic" for every row of both runs, because the lumped passives and the sequencer's cells have no layout; the Core column says which netlist of lna_core each run used.
 
 ## Other results, extracted
 
-Every other row comes from the extracted run `build/signoff/orthoband`. The loop, mirror and op benches open the circuit inside the core or probe its devices, so they run on the schematic. A row swept over tpre or drawn over mismatch samples shows its worst value at each corner, and a dash marks a corner at which the row is not run.
+Every other row comes from the extracted run `build/signoff/orthoband`. The loop, mirror and op benches open the circuit inside the core or probe its devices, so they run on the schematic. A row swept over tpre or drawn over mismatch samples shows its worst value at each corner, and a dash marks a corner at which the row is not run. A row run at every supply and temperature corner of the range shows under tt, ss_hot and ff_hot its worst over 1.08 to 1.32 V and -40 to 85 C at that process, so ss_hot stands for ss_cold too. The supply power and power-down rows count the current of `vdda` and `vddd`; the reference's 50 µA flows into `iref` beside it.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Supply power, enabled, 1.2 V and 27 C | ≤ 12 mW | 10.97 | — | — | — | met |
-| Power-down supply current with clk running, 1.32 V and 85 C | ≤ 10 uA | — | — | — | 3.836 | met |
-| Supply current error 100 ns after enable, against its final value | ≤ 2 % | 0.00797 | 0.162 | 0.179 | 0.0216 | met |
-| 8 GHz gain error 100 ns after enable, against its final value | ≤ 1 dB | 0.000852 | 0.00941 | 0.00697 | 0.00258 | met |
-| Phase margin of the stage-2 resistive bias loop | ≥ 45 deg | 91.89 | 94.00 | 92.50 | 91.85 | met |
-| Supply current error after a supply ramp and reset release, against the enabled operating point | ≤ 2 % | 0.00012 | 0.000508 | 0.000335 | 9.73e-05 | met |
-| Error of the M1 bias current over 20 fixed-seed mismatch samples | ≤ 10 % | 7.434 | — | — | — | met |
-| UWB pulse energy gain of the whole macro after wake-up | ≥ 18 dB | 23.63 | 21.80 | 23.16 | 23.60 | met |
-| UWB pulse energy gain in each of two enable windows | ≥ 18 dB | 23.63 | — | — | — | met |
-| 8 GHz gain of the Verilog-A model against the transistors | ≤ 1 dB | 0.116 | 0.115 | 0.11 | 0.108 | met |
-| Noise figure at typical, 6.5 to 9.5 GHz | ≤ 4.5 dB (stretch) | 3.046 | — | — | — | met (stretch) |
-| IIP3 from a schematic two-tone run | ≥ -12 dBm (stretch) | -13.89 | — | — | — | missed (stretch) |
-| Precharge length in clock cycles against the tpre count that the bench codes onto tpre1 and tpre0 | ≤ 0.25 cycles | 0.00873 | 0.011 | 0.0106 | 0.00489 | met |
-| Dip of vdda at the macro below its settled value from the enable edge on, fed through 1 nH of supply wiring | ≤ 30 mV | 14.65 | 7.205 | 8.891 | 9.580 | met |
-| Peak supply current through the supply wiring from the enable edge on, against its final value | ≤ 2 | 1.101 | 1.063 | 1.070 | 1.173 | met |
-| Supply current error over the 2 ns after rdy rises, against its final value | ≤ 2 % | 0.0863 | 0.974 | 1.130 | 0.089 | met |
-| 8 GHz gain error over the 2 ns after rdy rises, against its final value | ≤ 1 dB | 0.0013 | 0.0534 | 0.0557 | 0.0067 | met |
-| M1's drain-source voltage above its saturation voltage, enabled operating point | ≥ 100 mV | 173.8 | 111.2 | 136.4 | 102.7 | met |
-| Least gain over 6.5 to 9.5 GHz under 20 fixed-seed mismatch samples at ss_hot | ≥ 18 dB | — | 19.12 | — | — | met |
-| vcas's drop below vdd1 while the precharge is held, as a share of its drop once released | ≤ 0.5 | 0.201 | 0.233 | 0.224 | 0.157 | met |
-| 8 GHz gain of the Verilog-A model fitted at the corner, source to vout | ≥ 18 dB | 24.07 | 22.26 | 23.62 | 24.02 | met |
+| Supply power, enabled, 1.2 V and 27 C | ≤ 12 mW | 11.56 | — | — | — | met |
+| Power-down supply current with clk running, 1.32 V and 85 C | ≤ 10 uA | — | — | — | 5.214 | met |
+| Supply current error 100 ns after enable, against its final value | ≤ 2 % | 0.238 | 0.412 | 0.317 | 0.162 | met |
+| 8 GHz gain error 100 ns after enable, against its final value | ≤ 1 dB | 0.0145 | 0.0208 | 0.0157 | 0.0113 | met |
+| Phase margin of the stage-2 resistive bias loop | ≥ 45 deg | 91.83 | 93.86 | 92.30 | 91.83 | met |
+| Supply current error after a supply ramp and reset release, against the enabled operating point | ≤ 2 % | 0.00414 | 0.0262 | 0.0221 | 0.00241 | met |
+| Error of the M1 bias current over 20 fixed-seed mismatch samples | ≤ 10 % | 4.118 | — | — | — | met |
+| UWB pulse energy gain of the whole macro after wake-up | ≥ 18 dB | 23.39 | 21.71 | 22.88 | 23.43 | met |
+| UWB pulse energy gain in each of two enable windows | ≥ 18 dB | 23.39 | — | — | — | met |
+| 8 GHz gain of the Verilog-A model against the transistors | ≤ 1 dB | 0.133 | 0.135 | 0.125 | 0.124 | met |
+| Noise figure at typical, 6.5 to 9.5 GHz | ≤ 4.5 dB (stretch) | 3.121 | — | — | — | met (stretch) |
+| IIP3 from a schematic two-tone run | ≥ -12 dBm (stretch) | -13.94 | — | — | — | missed (stretch) |
+| Precharge length in clock cycles against the tpre count that the bench codes onto tpre1 and tpre0 | ≤ 0.25 cycles | 0.0103 | 0.0138 | 0.0131 | 0.00276 | met |
+| Dip of vdda at the macro below its settled value from the enable edge on, fed through 1 nH of supply wiring | ≤ 30 mV | 15.83 | 7.492 | 8.957 | 24.08 | met |
+| Peak supply current through the supply wiring from the enable edge on, against its final value | ≤ 2 | 1.148 | 1.082 | 1.062 | 1.173 | met |
+| Supply current error over the 2 ns after rdy rises, against its final value | ≤ 2 % | 0.898 | 1.236 | 0.429 | 0.271 | met |
+| 8 GHz gain error over the 2 ns after rdy rises, against its final value | ≤ 1 dB | 0.0454 | 0.0532 | 0.0202 | 0.0125 | met |
+| Distance of M1's gate from its settled value when the precharge ends | ≤ 10 mV | 18.88 | 3.146 | 44.61 | 17.58 | missed |
+| M1's drain-source voltage above its saturation voltage, enabled operating point | ≥ 100 mV | 194.4 | 111.3 | 134.3 | 140.4 | met |
+| Least gain over 6.5 to 9.5 GHz under 20 fixed-seed mismatch samples at ss_hot | ≥ 18 dB | — | 18.93 | — | — | met |
+| vcas's drop below vdd1 while the precharge is held, as a share of its drop once released | ≤ 0.5 | 0.000167 | 0.000463 | 0.00121 | 4.92e-05 | met |
+| 8 GHz gain of the Verilog-A model fitted at the corner, source to vout | ≥ 18 dB | 23.85 | 22.19 | 23.35 | 23.87 | met |
+| Least stability factor mu over 0.1 to 20 GHz, at every supply and temperature corner of the range | ≥ 1.05 | 1.021 | 1.003 | — | 1.034 | missed |
+| M1's drain-source voltage above its saturation voltage, at every supply and temperature corner of the range | ≥ 100 mV | 114.2 | 111.3 | — | 108.7 | met |
+| Least drain-source voltage above saturation of the bias current sources and cascodes, at every supply and temperature corner of the range | ≥ 50 mV | -157.6 | -197.1 | — | -120.9 | missed |
+| Cascode bias branch current as a share of its 100 uA design value, at every supply and temperature corner of the range | ≥ 0.15 | 0.351 | 0.174 | — | 0.597 | met |
+| Error of the M1 bias current over 20 fixed-seed mismatch samples at the slow cold and fast hot corners | ≤ 10 % | — | — | 11.11 | 9.788 | missed |
+| Least gain over 6.5 to 9.5 GHz at ss_hot, the budget that leaves room for a real package | ≥ 19.5 dB | — | 19.10 | — | — | missed |
 
 Rows from benches that no process, supply or temperature corner bears on have one value each:
 
